@@ -21,10 +21,10 @@ VINP inp_source 0 1.4
 RINP inp_source vinp 1k
 VINN inn_source 0 0.4
 RINN inn_source vinn 1k
-VV1 v1_source 0 0
-RV1 v1_source v1 50
-VV1B v1b_source 0 {vdd}
-RV1B v1b_source v1b 50
+
+* V1 LOW FROM CMOS GATES, AS THE COMPARATOR DRIVES IT
+XV1 vdd vdd v1 vdd 0 nor2
+XV1B 0 0 v1b vdd 0 nand2
 
 * CLOCK: NINE NORMAL PERIODS, THEN ONE P1 AND A LONG P2
 * Reset follows power-down as the host drives it, because the reset clamps' boost
@@ -41,6 +41,10 @@ XINT1 vinp vinn x1p x1n vrefp vrefn vcm vcmi v1 v1b p1 p1b p1e p2 p2b p2e rst vb
 XQ1 x1p x1n pc q1 q1b vdd 0 comparator
 XINT2 x1p x1n x2p x2n vrefp vrefn vcm vcmi v1 v1b q2 q2b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd 0 integ2
 XQ2 x2p x2n pc q2 q2b vdd 0 comparator
+
+* ROUTE TO STAGE 2
+CWX1P x1p 0 25f
+CWX1N x1n 0 25f
 .include $ROOT/circuit/integ1.sp
 .include $ROOT/circuit/integ2.sp
 

@@ -248,10 +248,10 @@ lvgp_v1 vgp_v1 vcmi_v1 1G
 lvgn_v1 vgn_v1 vcmi_v1 1G
 bhold_v1 hold_v1 0 v=0.5*(v(outp_v1)+v(outn_v1))-v(vcm_v1)+v(vbp_v1)
 lhold_v1 ctla_v1 hold_v1 1G
-lboost_shareoutpa_v1 xcmfb_v1.xshareoutpa.top boost 1G
-lboost_shareoutpb_v1 xcmfb_v1.xshareoutpb.top boost 1G
-lboost_shareoutna_v1 xcmfb_v1.xshareoutna.top boost 1G
-lboost_shareoutnb_v1 xcmfb_v1.xshareoutnb.top boost 1G
+lboost_shareoutpa_v1 xcmfb_v1.sharepa_top boost 1G
+lboost_shareoutpb_v1 xcmfb_v1.sharepb_top boost 1G
+lboost_shareoutna_v1 xcmfb_v1.sharena_top boost 1G
+lboost_shareoutnb_v1 xcmfb_v1.sharenb_top boost 1G
 lboost_sample2ap_v1 xnet_v1.xsample2ap.top boost 1G
 lboost_sample2bp_v1 xnet_v1.xsample2bp.top boost 1G
 lboost_sample2an_v1 xnet_v1.xsample2an.top boost 1G
@@ -279,10 +279,10 @@ lvgp_i1 vgp_i1 vcmi_i1 1G
 lvgn_i1 vgn_i1 vcmi_i1 1G
 bhold_i1 hold_i1 0 v=0.5*(v(outp_i1)+v(outn_i1))-v(vcm_i1)+v(vbp_i1)
 lhold_i1 ctla_i1 hold_i1 1G
-lboost_shareoutpa_i1 xcmfb_i1.xshareoutpa.top boost 1G
-lboost_shareoutpb_i1 xcmfb_i1.xshareoutpb.top boost 1G
-lboost_shareoutna_i1 xcmfb_i1.xshareoutna.top boost 1G
-lboost_shareoutnb_i1 xcmfb_i1.xshareoutnb.top boost 1G
+lboost_shareoutpa_i1 xcmfb_i1.sharepa_top boost 1G
+lboost_shareoutpb_i1 xcmfb_i1.sharepb_top boost 1G
+lboost_shareoutna_i1 xcmfb_i1.sharena_top boost 1G
+lboost_shareoutnb_i1 xcmfb_i1.sharenb_top boost 1G
 lboost_sample2ap_i1 xnet_i1.xsample2ap.top boost 1G
 lboost_sample2bp_i1 xnet_i1.xsample2bp.top boost 1G
 lboost_sample2an_i1 xnet_i1.xsample2an.top boost 1G

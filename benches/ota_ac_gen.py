@@ -97,6 +97,8 @@ def net2():
 
 PHASES = {"2": "0 vdd vdd 0", "1": "vdd 0 0 vdd"}   # p1 p1b p2 p2b
 CMFB_BOOTS = ["xshareoutpa", "xshareoutpb", "xshareoutna", "xshareoutnb"]
+# OTA1 is drawn, so its bootstraps are bootstrap_core instances with their inner nets named in the cell.
+CMFB_TOPS = {"xshareoutpa": "sharepa_top", "xshareoutpb": "sharepb_top", "xshareoutna": "sharena_top", "xshareoutnb": "sharenb_top"}
 
 def setup(cell, tag, phase, method, boots_net):
     n = lambda base: f"{base}_{tag}"
@@ -126,7 +128,8 @@ def setup(cell, tag, phase, method, boots_net):
           f"lhold_{tag} {n('ctla')} {n('hold')} 1G"]
     if phase == "1":
         for b in CMFB_BOOTS:
-            L.append(f"lboost_{b[1:]}_{tag} xcmfb_{tag}.{b}.top boost 1G")
+            top = CMFB_TOPS[b] if cell == "ota1" else f"{b}.top"
+            L.append(f"lboost_{b[1:]}_{tag} xcmfb_{tag}.{top} boost 1G")
         for b in boots_net:
             L.append(f"lboost_{b[1:]}_{tag} xnet_{tag}.{b}.top boost 1G")
     return L

@@ -74,8 +74,8 @@ let vout = v(outboot)
 let vgate = v(xdut.gate)
 let vtop = v(xdut.top)
 let vbottom = v(xdut.bottom)
-let vpgate = v(xdut.pgate)
-let vguard = v(xdut.guard)
+let vpgate = v(xdut.xswitch.pgate)
+let vguard = v(xdut.xswitch.guard)
 let von = v(on)
 let vonb = v(onb)
 let vsup = v(vdd)

@@ -1,8 +1,8 @@
 .subckt integ1 vinp vinn x1p x1n vrefp vrefn vcm vcmi v1 v1b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd vss
 
 * INPUT SAMPLING
-XSIP vinp bp p1 p1b vdd vss bootstrap wsw=6   $ vin spans 0.4 V to 1.4 V, so bootstrapped
-XSIN vinn bn p1 p1b vdd vss bootstrap wsw=6
+XSIP vinp bp p1 p1b samplep_gate samplep_top samplep_bottom vdd vss bootstrap_core wsw=6 $ vin spans 0.4 V to 1.4 V, so bootstrapped
+XSIN vinn bn p1 p1b samplen_gate samplen_top samplen_bottom vdd vss bootstrap_core wsw=6
 
 * REFERENCE DAC
 XGPP p2 v1 gpp vdd vss nand2
@@ -67,13 +67,4 @@ XCIN16 vgp x1n sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4
 * AMPLIFIER
 XOTA vgp vgn x1p x1n vcm vcmi vrefp vrefn p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss ota1
 
-* WIRE LOADS
-CWBP bp vss 40f    $ 5% bottom plate of Cs1 and wiring
-CWBN bn vss 40f
-CWTP tp vss 10f
-CWTN tn vss 10f
-CWGP vgp vss 15f
-CWGN vgn vss 15f
-CWXP x1p vss 140f  $ 5% bottom plate of Ci1 and the route to stage 2
-CWXN x1n vss 140f
 .ends integ1

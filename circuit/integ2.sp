@@ -139,4 +139,12 @@ CWGP vg2p vss 8f
 CWGN vg2n vss 8f
 CWXP x2p vss 30f
 CWXN x2n vss 30f
+CWH1P h1p vss 3f    $ gate output to its switches
+CWH1N h1n vss 3f
+CWK1P k1p vss 3f
+CWK1N k1n vss 3f
+CWH2P h2p vss 3f
+CWH2N h2n vss 3f
+CWK2P k2p vss 3f
+CWK2N k2n vss 3f
 .ends integ2

@@ -11,4 +11,8 @@ XQ1 x1p x1n pc v1 v1b vdd vss comparator
 * STAGE 2
 XINT2 x1p x1n x2p x2n vrefp vrefn vcm vcmi v1 v1b v2 v2b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd vss integ2
 XQ2 x2p x2n pc v2 v2b vdd vss comparator
+
+* WIRE LOADS
+CWX1P x1p vss 25f    $ route from the first integrator to stage 2 and its comparator
+CWX1N x1n vss 25f
 .ends modulator

@@ -26,23 +26,11 @@ xctln topn ctl vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20
 * RESET CLAMPS
 xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
 xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
-xclampoutp vcm outp rst rstb vdd vss bootstrap wsw=2 $ clears the output within the 8 reset clocks
-xclampoutn vcm outn rst rstb vdd vss bootstrap wsw=2 $ matches xclampoutp
+xclampoutp vcm outp rst rstb clampp_gate clampp_top clampp_bottom vdd vss bootstrap_core wsw=2 $ clears the output within the 8 reset clocks
+xclampoutn vcm outn rst rstb clampn_gate clampn_top clampn_bottom vdd vss bootstrap_core wsw=2 $ matches xclampoutp
 xclampinp inp rst vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, for overdrive at the ss_cold level of vcmi
 xclampinn inn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xclampinp
 
-* WIRE LOADS
-cwrstb rstb vss 3f
-cwinp inp vss 5f
-cwinn inn vss 5f
-cwtail tail vss 10f
-cwfoldp foldp vss 10f
-cwfoldn foldn vss 10f
-cwtopp topp vss 5f
-cwtopn topn vss 5f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwctl ctl vss 10f
 .ends ota1_amp
 
 .subckt ota1_cmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b rst vbp vdd vss
@@ -65,10 +53,10 @@ xrefreshnb2 refr rnb sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39
 * P1 REFRESH INTO THE SENSE NODE
 * The output side is the in terminal of each bootstrap, since the cell draws its boost charge from in
 * and the halves must keep theirs.
-xshareoutpa outp rpa p1 p1b vdd vss bootstrap wsw=1 $ the 50 fF half shares within a few ns
-xshareoutpb outp rpb p1 p1b vdd vss bootstrap wsw=1 $ matches xshareoutpa
-xshareoutna outn rna p1 p1b vdd vss bootstrap wsw=1 $ matches xshareoutpa
-xshareoutnb outn rnb p1 p1b vdd vss bootstrap wsw=1 $ matches xshareoutpa
+xshareoutpa outp rpa p1 p1b sharepa_gate sharepa_top sharepa_bottom vdd vss bootstrap_core wsw=1 $ the 50 fF half shares within a few ns
+xshareoutpb outp rpb p1 p1b sharepb_gate sharepb_top sharepb_bottom vdd vss bootstrap_core wsw=1 $ matches xshareoutpa
+xshareoutna outn rna p1 p1b sharena_gate sharena_top sharena_bottom vdd vss bootstrap_core wsw=1 $ matches xshareoutpa
+xshareoutnb outn rnb p1 p1b sharenb_gate sharenb_top sharenb_bottom vdd vss bootstrap_core wsw=1 $ matches xshareoutpa
 xsharectl refr p1 ctl vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ctl rests at vbp, so low Vt gives 0.4 V of overdrive at ss_cold and 0.29 V at ss_hot
 
 * P2 PRECHARGE TO THE REFERENCES AND VBP
@@ -81,15 +69,6 @@ xchargebias refr p2 vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.
 * RESET OF THE CONTROL NODE
 xresetctl ctl rst vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
 
-* WIRE LOADS
-cwsensep outp vss 7f $ bottom plate of the sense capacitor
-cwsensen outn vss 7f
-cwrpa rpa vss 4f $ bottom plate and wiring
-cwrpb rpb vss 4f
-cwrna rna vss 4f
-cwrnb rnb vss 4f
-cwrefr refr vss 3f
-cwctl ctl vss 5f
 .ends ota1_cmfb
 
 .subckt ota1 inp inn outp outn vcm vcmi vrefp vrefn p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss
