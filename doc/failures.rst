@@ -21,6 +21,33 @@ Bootstrapped switch
   0.03 nA/um at L = 0.25). Fix: W = 1.5, L = 0.25, and every static-logic PMOS of the
   clock generator and the comparator is 0.25 um long.
 
+- **Boost capacitor upside down.** cap_mim_m3_1 takes its top plate first, and the
+  first cut wrote ``xboost bottom top``, which put the met3 plate and its substrate
+  parasitic on the boosted node. Fix: ``xboost top bottom``. The terminal-pair figure
+  at ff_hot did not move (1.987 V).
+- **Terminal pairs a few mV past vdd (open).** The bootstrap_stress row holds every
+  device pair to 1.98 V, which at ff_hot is the supply itself. In switch_sweep at
+  ff_hot the pairs that exceed it are logic-level ones at the turn-on edge: onb
+  falling injects the channel charge of xbottom, xguarddown and xguardup into bottom,
+  guard and the gate, which rest at vss through a few kohm, while on rising lifts
+  pgate above its rest at vdd. Three attempts are recorded:
+
+  * the first cut, 1.987 V;
+  * the boost capacitor turned the right way up, 1.987 V (1.987 V also at ff, 1.98 V,
+    -40 C);
+  * charge-cancelling dummies on pgate (a PMOS gated by onb) and on guard (an NMOS
+    gated by on), 1.9854 V, and with xguardup at L = 0.15 as well, 1.9828 V. With
+    reltol 1e-4 the same cases read 2.0016 V (first cut) and 1.9837 V, so the edge
+    kicks are real and the dummies remove most of them. The short pull-up leaks about
+    90 nA a bootstrap at ff_hot in power-down, 18 bootstraps would spend a third of the
+    5 uA power-down budget, and with xguardup at L = 0.25 the pair still reads
+    1.990 V, so neither change was kept.
+
+  The bench's own onb drive, through 50 ohm, dips 10 uV below vss when on rises, so
+  the pairs of xbottom reach 1.98001 V whatever the bootstrap does. A limit equal to
+  the supply leaves no room for the charge of any switching edge, and the row stays
+  unmet with its best figure.
+
 Clock generator
 ---------------
 
