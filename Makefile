@@ -28,8 +28,25 @@ signoff: all
 logic: combiner-tb
 	flow/combiner_flow.sh
 
+# CROSSINGS AND MISMATCH
+# Each block's short bench at the crossings of the specification's ranges, then the whole
+# modulator at ss_cold at 0 and -0.25 FS. Results are recorded in doc/corners.rst and
+# doc/mismatch.rst. JOBS limits the cores that signoff uses.
+SWEEPS = sweeps/sweeps.toml
+JOBS ?= 4
+CROSSINGS = ff_cold,ff_hot_low_supply,ss_cold_high_supply,ss_cold_low_rc,ss_hot_low_rc,ff_hot_high_rc,ff_cold_high_rc
+SHORT_BENCHES = ota1_ac ota2_ac integ1_step switch_sweep clkgen_tran comparator_tran cs1_charge charge_ratio powerdown
+MISMATCH_SAMPLES = 30
+
+corners: all
+	signoff sim $(SWEEPS) $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners/short
+	signoff sim $(SWEEPS) modulator_dc --corner ss_cold --at vin_fs=0,-0.25 --samples 0 -j $(JOBS) --out build/corners/modulator_dc
+
+mismatch: all
+	signoff sim $(SWEEPS) ota_offset comparator_offset charge_ratio --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch
+
 # NOT BUILT YET
-corners mismatch layout model-sndr:
+layout model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
