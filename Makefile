@@ -38,9 +38,12 @@ CROSSINGS = ff_cold,ff_hot_low_supply,ss_cold_high_supply,ss_cold_low_rc,ss_hot_
 SHORT_BENCHES = ota1_ac ota2_ac integ1_step switch_sweep clkgen_tran comparator_tran cs1_charge charge_ratio powerdown
 MISMATCH_SAMPLES = 30
 
+# A missed row at one crossing must not stop the others, so the status is collected.
 corners: all
-	signoff sim $(SWEEPS) $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners/short
-	signoff sim $(SWEEPS) modulator_dc --corner ss_cold --at vin_fs=0,-0.25 --samples 0 -j $(JOBS) --out build/corners/modulator_dc
+	status=0; \
+	signoff sim $(SWEEPS) $(SHORT_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/corners/short || status=1; \
+	signoff sim $(SWEEPS) modulator_dc --corner ss_cold --at vin_fs=0,-0.25 --samples 0 -j $(JOBS) --out build/corners/modulator_dc || status=1; \
+	exit $$status
 
 mismatch: all
 	signoff sim $(SWEEPS) ota_offset comparator_offset charge_ratio --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch

@@ -21,10 +21,10 @@ CQB qb 0 20f
 
 .control
 set num_threads=1
-let low = -20m
-let high = 20m
+let low = -100m
+let high = 100m
 let step = 0
-while step lt 14
+while step lt 16
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset
