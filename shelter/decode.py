@@ -1,6 +1,9 @@
 import argparse
+import math
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,6 +15,7 @@ from .wave import WaveError, read_wave
 DECODE_START = 64
 DECODE_LENGTH = 192
 SETTLED_START = 256
+INPUT_PARAMETER = "vin_fs"
 
 
 def triangular_weights(length):
@@ -23,6 +27,8 @@ def triangular_weights(length):
 
 def decode(codes, start=DECODE_START, length=DECODE_LENGTH):
     """Triangular average of codes[start:start + length], in FS units."""
+    if length < 1:
+        raise WaveError(f"a decode of {length} clocks")
     if len(codes) < start + length:
         raise WaveError(f"{len(codes)} clocks in the record, decoding needs {start + length}")
     return float(triangular_weights(length) @ codes[start:start + length])
@@ -39,22 +45,87 @@ def wakeup_error_pct(codes, settled_length=DECODE_LENGTH):
     return decoded, 100 * abs(decoded - settled)
 
 
+def settled_error_pct(codes, expected, settled_length=DECODE_LENGTH):
+    settled = decode(codes, SETTLED_START, settled_length)
+    return settled, 100 * abs(settled - expected)
+
+
+# BENCH INPUT
+
+def finite(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
+
+
+def deck_parameter(deck, name):
+    """The number that a deck's .param line gives name."""
+    try:
+        lines = Path(deck).read_text().splitlines()
+    except OSError as error:
+        raise WaveError(f"{deck}: cannot read ({error.strerror})") from None
+    assignment = re.compile(rf"(?<![\w]){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
+    values = [match[1] for line in lines if re.match(r"\s*\.param\s", line, re.IGNORECASE)
+              for match in assignment.finditer(line)]
+    if len(values) != 1:
+        raise WaveError(f"{deck}: {len(values)} .param lines set {name}, expected one")
+    try:
+        return finite(values[0])
+    except ValueError as error:
+        raise WaveError(f"{deck}: {name}: {error}") from None
+
+
+def bench_input(deck, name=INPUT_PARAMETER):
+    """The input in FS units: signoff's value of the parameter, else the deck's own."""
+    variable = f"SIGNOFF_{name.upper()}"
+    if variable in os.environ:
+        try:
+            return finite(os.environ[variable])
+        except ValueError as error:
+            raise WaveError(f"{variable}: {error}") from None
+    return deck_parameter(deck, name)
+
+
 # COMMAND LINE
+
+def finite_option(text):
+    try:
+        return finite(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def positive_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} clocks, at least 1 is needed")
+    return count
+
 
 def parse(arguments):
     parser = argparse.ArgumentParser(prog="python3 -m shelter.decode")
     parser.add_argument("--file", help="wave file (default $SIGNOFF_DIR/wave.txt)")
     modes = parser.add_subparsers(dest="mode", required=True)
-    dc = modes.add_parser("dc", help="decoded DC error against --expect")
-    dc.add_argument("--expect", type=float, required=True, help="input in FS units")
+    dc = modes.add_parser("dc", help="decoded DC error against the input")
     dc.add_argument("--stages", action="store_true",
                     help="also fit the integrator steps (needs x1p x1n x2p x2n v1 v2)")
-    wakeup = modes.add_parser("wakeup", help="wake-up decode and common-mode settling")
-    wakeup.add_argument("--settled-length", type=int, default=DECODE_LENGTH,
+    wakeup = modes.add_parser("wakeup", help="wake-up decode, settled decode and common-mode settling")
+    wakeup.add_argument("--settled-length", type=positive_count, default=DECODE_LENGTH,
                         help="clocks in the settled decode from clock 256")
     wakeup.add_argument("--cm", action="append",
                         help="common-mode column, or two columns joined by a comma (default cm1, cm2)")
     for mode in (dc, wakeup):
+        source = mode.add_mutually_exclusive_group(required=True)
+        source.add_argument("--expect", type=finite_option, help="input in FS units")
+        source.add_argument("--deck", help=f"input from the deck's {INPUT_PARAMETER}, "
+                            f"or from SIGNOFF_{INPUT_PARAMETER.upper()} where signoff sets it")
         mode.add_argument("--file", default=argparse.SUPPRESS, help=argparse.SUPPRESS)
     return parser.parse_args(arguments)
 
@@ -68,19 +139,22 @@ def wave_path(file):
 
 
 def figures(options):
+    expected = options.expect if options.deck is None else bench_input(options.deck)
     wave = read_wave(wave_path(options.file))
     codes = read_codes(wave)
     if options.mode == "dc":
-        decoded, error = dc_error_pct(codes, options.expect)
+        decoded, error = dc_error_pct(codes, expected)
         results = {"error_pct": f"{error:.4f}", "decoded_fs": f"{decoded:.5f}"}
         if options.stages:
             results.update(stage_figures(wave))
         return results
 
     decoded, error = wakeup_error_pct(codes, options.settled_length)
+    settled, settled_error = settled_error_pct(codes, expected, options.settled_length)
     common_modes = [names.split(",") for names in options.cm or ["cm1", "cm2"]]
     settle = cm_settle_time(wave, common_modes)
     return {"error_pct": f"{error:.4f}", "decoded_fs": f"{decoded:.5f}",
+            "settled_error_pct": f"{settled_error:.4f}", "settled_fs": f"{settled:.5f}",
             "cm_settle_us": f"{settle * 1e6:.3f}"}
 
 

@@ -34,4 +34,9 @@ def sndr_db(record, rate=RATE, band=BAND):
     noise = power[:last_bin + 1].copy()
     noise[:DC_BINS] = 0
     noise[signal] = 0
+
+    # The largest bin of a record without a tone is noise or an idle tone, so a
+    # peak that carries less power than the rest of the band stops the measurement.
+    if not power[signal].sum() > noise.sum() > 0:
+        raise ValueError("no tone stands above the in-band noise")
     return 10 * np.log10(power[signal].sum() / noise.sum())

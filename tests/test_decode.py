@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mash import mash
-from shelter.decode import decode, dc_error_pct, triangular_weights, wakeup_error_pct
+from shelter.decode import decode, dc_error_pct, settled_error_pct, triangular_weights, wakeup_error_pct
 from shelter.wave import WaveError
 
 
@@ -35,11 +35,29 @@ def test_wakeup_compares_with_clocks_256_on():
     assert wakeup_error_pct(codes[:384], settled_length=128) == pytest.approx((0.3, 10.0))
 
 
+def test_settled_decode_against_the_input():
+    codes = np.r_[np.full(256, 0.3), np.full(192, 0.2)]
+    assert settled_error_pct(codes, 0.25) == pytest.approx((0.2, 5.0))
+    assert settled_error_pct(codes, 0.15) == pytest.approx((0.2, 5.0))
+    assert settled_error_pct(codes, 0.3) == pytest.approx((0.2, 10.0))
+    assert settled_error_pct(codes[:384], 0.2, settled_length=128) == pytest.approx((0.2, 0.0))
+
+
+def test_stuck_modulator_misses_its_input():
+    stuck = np.ones(448)
+    assert wakeup_error_pct(stuck)[1] == 0
+    assert settled_error_pct(stuck, 0.9)[1] == pytest.approx(10.0)
+
+
 def test_short_record_raises():
     with pytest.raises(WaveError, match="256"):
         decode(np.ones(255))
     with pytest.raises(WaveError, match="448"):
         wakeup_error_pct(np.ones(447))
+    with pytest.raises(WaveError, match="448"):
+        settled_error_pct(np.ones(447), 0.9)
+    with pytest.raises(WaveError, match="0 clocks"):
+        decode(np.ones(448), length=0)
 
 
 def test_ideal_mash_decodes_its_input():

@@ -84,3 +84,59 @@ def test_unsettled_or_short_record_raises():
         settle_time(times, 0.9 + 0.01 * (-1) ** np.arange(64), 0.0)
     with pytest.raises(WaveError, match="32"):
         settle_time(times[:31], np.full(31, 0.9), 0.0)
+
+
+def held(level):
+    return lambda time: np.full_like(time, level)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.926, 0.874, 1.62])
+def test_common_mode_away_from_vcm_raises(as_wave, level):
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra={"cm": held(level)}))
+    with pytest.raises(WaveError, match=f"cm settles at {level:.4f} V"):
+        cm_settle_time(wave, [["cm"]])
+
+
+@pytest.mark.parametrize("level", [0.924, 0.876])
+def test_common_mode_near_vcm_passes(as_wave, level):
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra={"cm": held(level)}))
+    assert cm_settle_time(wave, [["cm"]]) == pytest.approx(falling(3) - WAKE - 1e-9, abs=1e-12)
+
+
+def test_pinned_common_mode_fails_beside_a_good_one(as_wave):
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra={"good": decay(1e-6), "stuck": held(0.2)}))
+    for order in ([["good"], ["stuck"]], [["stuck"], ["good"]]):
+        with pytest.raises(WaveError, match="stuck settles at 0.2000 V"):
+            cm_settle_time(wave, order)
+
+
+@pytest.mark.parametrize("offset_in_p1", [0.012, -0.012])
+def test_phases_split_by_more_than_10_mv_raise(as_wave, offset_in_p1):
+    offset = phase_offset(offset_in_p1)
+    extra = {"cm": lambda time: 0.9 - offset_in_p1 / 2 + offset(time)}
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra=extra, step=PERIOD / 8))
+    with pytest.raises(WaveError, match="12.0 mV apart"):
+        cm_settle_time(wave, [["cm"]])
+
+
+def test_phases_split_by_9_mv_pass(as_wave):
+    offset = phase_offset(0.009)
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra={"cm": lambda time: 0.9 + offset(time)},
+                         step=PERIOD / 8))
+    assert cm_settle_time(wave, [["cm"]]) == pytest.approx(falling(3) - WAKE - 1e-9, abs=1e-12)
+
+
+def test_record_without_a_pd_fall_raises(as_wave):
+    wave = as_wave(build(CODES, extra={"cm": decay(1e-6)}))
+    with pytest.raises(WaveError, match="pd never falls"):
+        cm_settle_time(wave, [["cm"]])
+
+
+@pytest.mark.parametrize("in_p1, in_p2, phase", [(0.921, 0.928, "p2"), (0.928, 0.921, "p1")])
+def test_either_phase_away_from_vcm_raises(as_wave, in_p1, in_p2, phase):
+    def cm(time):
+        return np.where(late_in_p1(time), in_p1, in_p2)
+
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra={"cm": cm}, step=PERIOD / 8))
+    with pytest.raises(WaveError, match=f"at 0.9280 V at the end of {phase}"):
+        cm_settle_time(wave, [["cm"]])

@@ -38,3 +38,26 @@ def test_ideal_mash_at_minus_6_dbfs():
 def test_record_must_be_a_power_of_two():
     with pytest.raises(ValueError):
         sndr_db(np.ones(1000))
+
+
+def sine_in_noise(sndr):
+    """A -6 dBFS tone in white noise whose in-band share sets the given SNDR."""
+    in_band = 2 * 10e3 / RATE
+    deviation = np.sqrt(0.5 ** 2 / 2 / in_band / 10 ** (sndr / 10))
+    return sine(0.5) + np.random.default_rng(7).normal(0, deviation, LENGTH)
+
+
+def test_tone_just_above_the_noise_is_measured():
+    assert sndr_db(sine_in_noise(3)) == pytest.approx(3, abs=1)
+
+
+@pytest.mark.parametrize("record", [
+    np.zeros(LENGTH),
+    np.full(LENGTH, 0.3),
+    np.random.default_rng(5).normal(0, 1e-3, LENGTH),
+    mash(np.zeros(LENGTH)),
+    sine_in_noise(-3),
+], ids=["zeros", "dc", "white noise", "idle modulator", "tone below the noise"])
+def test_record_without_a_tone_raises(record):
+    with pytest.raises(ValueError, match="no tone"):
+        sndr_db(record)
