@@ -10,9 +10,27 @@ set num_threads=1
 * the long time steps across quiet stretches flipped more held comparator decisions, so 3 is kept.
 set xtrtol=3
 save v(clk) i(VDD)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
++ v(xdut.xint1.vgp) v(xdut.xint1.vgn) v(xdut.xint2.vg2p) v(xdut.xint2.vg2n)
 tran 5n 4.1u
 meas tran idd_avg avg i(VDD) from=0.78125u to=3.90625u
 let idd_ua = -idd_avg*1e6
 echo "idd_ua = $&idd_ua"
+
+* INTEGRATOR NODES LEFT BY POWER-DOWN
+* The run starts from the operating point with pd high, which is where leakage
+* takes the nodes in a long power-down; wakeup starts its integrators there.
+let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
+let x1d = v(xdut.x1p) - v(xdut.x1n)
+let x2d = v(xdut.x2p) - v(xdut.x2n)
+let vg1 = (v(xdut.xint1.vgp) + v(xdut.xint1.vgn))/2
+let vg2 = (v(xdut.xint2.vg2p) + v(xdut.xint2.vg2n))/2
+meas tran cm1_pd_v find cm1 at=4.1u
+meas tran cm2_pd_v find cm2 at=4.1u
+meas tran x1_pd_v find x1d at=4.1u
+meas tran x2_pd_v find x2d at=4.1u
+meas tran vg1_pd_v find vg1 at=4.1u
+meas tran vg2_pd_v find vg2 at=4.1u
 .endc
 .end

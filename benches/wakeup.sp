@@ -4,10 +4,13 @@ wakeup: whole modulator from power-down with both integrators at their limit on 
 .param twake={0.75*tclk}
 .include $ROOT/benches/modulator_bench.inc
 
-* Both integrators start at their output limit on the same side as the input,
-* the state a long power-down can leave, from which a dead reset costs most.
-.ic v(xdut.x1p)=1.4 v(xdut.x1n)=0.4 v(xdut.x2p)=1.4 v(xdut.x2n)=0.4
-+ v(xdut.xint1.vgp)=0.5 v(xdut.xint1.vgn)=0.5 v(xdut.xint2.vg2p)=0.5 v(xdut.xint2.vg2n)=0.5
+* Both integrators start at full scale on the same side as the input, from the
+* levels that a long power-down leaves. The powerdown bench finds the outputs at vdd
+* and the virtual grounds at 0 V at tt, ss_hot and ff_hot, so the upper output starts
+* at vdd and the lower one 1 V below it. At ss_cold the leakage is smaller than
+* ngspice's gmin, which then sets the level, so the same start serves there.
+.ic v(xdut.x1p)={vdd} v(xdut.x1n)={vdd-1.0} v(xdut.x2p)={vdd} v(xdut.x2n)={vdd-1.0}
++ v(xdut.xint1.vgp)=0 v(xdut.xint1.vgn)=0 v(xdut.xint2.vg2p)=0 v(xdut.xint2.vg2n)=0
 
 .control
 set num_threads=1
