@@ -4,8 +4,9 @@ Shelter-sigma is a fully differential MASH 1-1 switched-capacitor delta-sigma mo
 for SKY130. It converts a ±1.0 V differential input at a 0.9 V common mode in a 10 kHz
 band at a 2.56 MHz clock (OSR 128), from 1.62 V to 1.98 V and -40 °C to 125 °C. Each of
 its two stages is a first-order loop with a single-bit StrongARM quantizer, so each is
-stable for any in-range input and any starting state. Wake-up is therefore a reset
-followed by a fixed 64 clocks, whatever the input or the state left by power-down.
+stable for any in-range input and any starting state. Wake-up therefore takes a fixed
+64 clocks from the fall of pd, the first 8 of them in reset, whatever the input or the
+state left by power-down.
 
 ```
             1 kohm        Cs1/Ci1 = 1/4                Cs2/Ci2 = 1/2, Cd2 1/8, Cr2 1/4
@@ -89,13 +90,23 @@ through XSPICE d_cosim and Icarus.
 
 ```
 make typical      # whole modulator at tt, +0.25 FS (make typical VIN=-0.5 for another input)
-make test         # the Python tests, then signoff run on signoff/modulator.toml
+make test         # the Python tests and signoff run on every configuration in signoff/
 ```
 
-`make typical` builds the combiner's Icarus image, runs the modulator_dc testbench at the
-typical corner and prints the decoded output and its error. `make logic` runs the
-combiner's self-checking bench and the OpenROAD flow. `make corners`, `make mismatch`,
-`make layout` and `make model-sndr` are not built yet and stop with an error.
+Both commands first build the combiner's Icarus image and a Python environment in
+build/venv with numpy and pytest, made from /usr/bin/python3 (`SYSTEM_PYTHON=` names
+another). `make typical` runs the modulator_dc testbench at the typical corner and prints
+the decoded output and its error. The bench's own decode takes its input from the
+bench's vin_fs, so `VIN=-0.5` is judged against -0.5. `make test` runs pytest and each
+sign-off on its own, and it fails if any of them fails.
+
+CI runs .ci/run. It installs make, patch and Python with its venv module from apt, checks
+the tools below, exports PDK_ROOT and FLOW_HOME, and then runs `make test`. It prints
+signoff/pending however the run ends.
+
+`make logic` runs the combiner's self-checking bench and the OpenROAD flow. `make corners`,
+`make mismatch`, `make layout` and `make model-sndr` are not built yet and stop with an
+error.
 
 The project needs these tools on the machine:
 
@@ -104,8 +115,10 @@ The project needs these tools on the machine:
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what fails is listed in
   signoff/pending.
 - ngspice 45 with XSPICE d_cosim and Icarus's ivlng library, Icarus Verilog 13.
-- The sky130A PDK under `$PDK_ROOT`, and OpenROAD with its flow scripts in `$FLOW_HOME`.
-- Python 3.11 with numpy and pytest (.ci/run installs the last two).
+- The sky130A PDK under `$PDK_ROOT`, and OpenROAD and Yosys with the flow scripts in
+  `$FLOW_HOME`.
+- KLayout, Magic and Netgen for the drawn first integrator.
+- Python 3 with its venv module. numpy and pytest are installed into build/venv.
 
 ## Files
 
