@@ -25,9 +25,12 @@ build/venv/installed:
 	touch $@
 
 # MAIN JOB
+# The decode is printed even when signoff sim reports a missed row, and either fails the target.
 typical: all
-	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=$(VIN)
-	SIGNOFF_DIR=$(TYPICAL_RUN) $(PYTHON) -m shelter.decode dc --expect $(VIN)
+	@status=0; \
+	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=$(VIN) || status=1; \
+	SIGNOFF_DIR=$(TYPICAL_RUN) $(PYTHON) -m shelter.decode dc --expect $(VIN) || status=1; \
+	exit $$status
 
 # TESTS
 # Each step runs whatever the others give, and the target fails if any of them does.

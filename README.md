@@ -97,8 +97,10 @@ Both commands first build the combiner's Icarus image and a Python environment i
 build/venv with numpy and pytest, made from /usr/bin/python3 (`SYSTEM_PYTHON=` names
 another). `make typical` runs the modulator_dc testbench at the typical corner and prints
 the decoded output and its error. The bench's own decode takes its input from the
-bench's vin_fs, so `VIN=-0.5` is judged against -0.5. `make test` runs pytest and each
-sign-off on its own, and it fails if any of them fails.
+bench's vin_fs, so `VIN=-0.5` is judged against -0.5. The target fails if the decode or
+any row of the bench misses, which quantizer_decisions still does at tt (it is listed in
+signoff/pending). `make test` runs pytest and each sign-off on its own, and it fails if
+any of them fails.
 
 CI runs .ci/run. It installs make, patch and Python with its venv module from apt, checks
 the tools below, exports PDK_ROOT and FLOW_HOME, and then runs `make test`. It prints
