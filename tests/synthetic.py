@@ -4,6 +4,15 @@ PERIOD = 390.625e-9
 EDGE = 1e-9
 START = 100e-9
 
+# CLOCK GENERATOR PHASES
+# Delays after the clk edge, in the order clkgen makes them.
+P2_FALL = 3e-9
+PC_RISE = 4e-9
+PC_FALL = 10e-9  # p1e rises with it
+P1E_FALL = 6e-9  # after the falling edge of clk
+P2_RISE = 10e-9
+PHASE_EDGE = 0.5e-9
+
 
 def rising(k):
     return START + k * PERIOD
@@ -31,6 +40,19 @@ def step_points(changes, first):
     return points
 
 
+def phase_points(clocks):
+    """Rising and falling times of pc, p1e and p2 around every clock, high = 1."""
+    pc, p1e, p2 = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 1.0)]
+    for k in range(clocks):
+        pc += [(rising(k) + PC_RISE, 0.0), (rising(k) + PC_RISE + PHASE_EDGE, 1.0),
+               (rising(k) + PC_FALL, 1.0), (rising(k) + PC_FALL + PHASE_EDGE, 0.0)]
+        p1e += [(rising(k) + PC_FALL, 0.0), (rising(k) + PC_FALL + PHASE_EDGE, 1.0),
+                (falling(k) + P1E_FALL, 1.0), (falling(k) + P1E_FALL + PHASE_EDGE, 0.0)]
+        p2 += [(rising(k) + P2_FALL, 1.0), (rising(k) + P2_FALL + PHASE_EDGE, 0.0),
+               (falling(k) + P2_RISE, 0.0), (falling(k) + P2_RISE + PHASE_EDGE, 1.0)]
+    return {"v(pc)": pc, "v(p1e)": p1e, "v(p2)": p2}
+
+
 def code_changes(codes, junk=None):
     """y that holds codes[k] at rising edge k, set at the falling edge before.
 
@@ -50,8 +72,13 @@ def bit_level(code, bit, high):
     return high * ((code & 15) >> bit & 1)
 
 
-def build(codes, vdd=1.8, pd_fall=None, junk=None, extra=None, high=None, step=None):
-    """Columns of a wave file: time, clk, pd, vdd, y0..y3 and extra signals."""
+def build(codes, vdd=1.8, pd_fall=None, junk=None, extra=None, high=None, step=None,
+          phases=False, corners=None):
+    """Columns of a wave file: time, clk, pd, vdd, y0..y3 and extra signals.
+
+    phases adds pc, p1e and p2 at vdd. corners adds piecewise-linear columns,
+    given as (time, value) lists whose times join the grid, so their steps stay sharp.
+    """
     clocks = len(codes)
     high = vdd if high is None else high
     signals = {"v(clk)": [(t, level * vdd) for t, level in clock_points(clocks)]}
@@ -64,6 +91,10 @@ def build(codes, vdd=1.8, pd_fall=None, junk=None, extra=None, high=None, step=N
     for bit in range(4):
         levels = [(t, bit_level(code, bit, high)) for t, code in changes]
         signals[f"v(y{bit})"] = step_points(levels, bit_level(codes[0], bit, high))
+    if phases:
+        for name, phase in phase_points(clocks).items():
+            signals[name] = [(t, level * vdd) for t, level in phase]
+    signals.update(corners or {})
 
     end = falling(clocks - 1) + PERIOD / 4
     grid = {t for points in signals.values() for t, _ in points} | {end}
