@@ -4,7 +4,10 @@ comparator decisions, delay and kickback
 .param t0=100n
 
 * SUPPLIES
+* The clock generator and the comparators it clocks have their own supply, so vsup carries the
+* square-wave comparator alone for the power readings.
 vsup vdd 0 {vdd}
+vsuppulse vddpulse 0 {vdd}
 vgnd vss 0 0
 
 * CLOCK
@@ -55,6 +58,33 @@ xdut inp inn clk q qb vdd vss comparator
 cq q vss 20f
 cqb qb vss 20f
 
+* COMPARATOR CLOCK FROM THE CLOCK GENERATOR
+* The same clk drives clkgen, whose pc pulse clocks a second pair of comparators as in the
+* modulator. The twin sees the input reversed and loads pc like the stage-2 comparator.
+vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+rpd pdsrc pd 1k
+xclkgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vddpulse vss clkgen
+cp1 p1 vss 0.4p
+cp1b p1b vss 0.4p
+cp1e p1e vss 0.4p
+cp1eb p1eb vss 0.4p
+cp2 p2 vss 0.4p
+cp2b p2b vss 0.4p
+cp2e p2e vss 0.4p
+cp2eb p2eb vss 0.4p
+cwpc pc vss 20f $ route to both comparators
+
+rpulsep srcp pulsep 1k
+rpulsen srcn pulsen 1k
+cpulsep pulsep vss 1p
+cpulsen pulsen vss 1p
+xpulse pulsep pulsen pc qpulse qbpulse vddpulse vss comparator
+xtwin pulsen pulsep pc qtwin qbtwin vddpulse vss comparator
+cqpulse qpulse vss 20f
+cqbpulse qbpulse vss 20f
+cqtwin qtwin vss 20f
+cqbtwin qbtwin vss 20f
+
 .control
 tran 20p 3700n
 let period = 390.625n
@@ -66,6 +96,7 @@ let wrong = 0
 let tdec = 0
 let kick = 0
 let settle = 0
+let pulsedec = 0
 let signs = vector(8)
 let signs[0] = 1
 let signs[1] = -1
@@ -90,15 +121,31 @@ while cycle le 8
   let edge = t0 + cycle * period
   let look = edge + 50n
   let later = edge + period / 2 - 5n
+  let held = edge + period - 1n
   let tq = -1
   let qlevel = -1
   let kickpeak = -1
   let tquiet = -1
+  let tpc = -1
+  let tqpulse = -1
+  let pulselevel = -1
+  let pulseheld = -1
+  let twinlevel = -1
+  let twinheld = -1
   meas tran tq when v(q)=$&half cross=1 td=$&edge
   meas tran qlevel find v(q) at=$&look
   meas tran kickpeak max kickboth from=$&edge to=$&later
   meas tran tquiet when kickboth=1e-4 fall=last from=$&edge to=$&later
+  meas tran tpc when v(pc)=$&half rise=1 td=$&edge
+  meas tran tqpulse when v(qpulse)=$&half cross=1 td=$&edge
+  meas tran pulselevel find v(qpulse) at=$&look
+  meas tran pulseheld find v(qpulse) at=$&held
+  meas tran twinlevel find v(qtwin) at=$&look
+  meas tran twinheld find v(qtwin) at=$&held
   if tq < 0 | qlevel < 0 | kickpeak < 0
+    let missed = missed + 1
+  end
+  if tpc < 0 | tqpulse < 0 | pulselevel < 0 | pulseheld < 0 | twinlevel < 0 | twinheld < 0
     let missed = missed + 1
   end
   let index = cycle - 1
@@ -106,10 +153,26 @@ while cycle le 8
   if decided ne signs[index]
     let wrong = wrong + 1
   end
+
+  * PC PULSE DECISIONS, READ AFTER THE PULSE AND AGAIN BEFORE THE NEXT EDGE
+  let decided = 2 * (pulselevel gt half) - 1
+  let kept = 2 * (pulseheld gt half) - 1
+  if decided ne signs[index] | kept ne signs[index]
+    let wrong = wrong + 1
+  end
+  let decided = 2 * (twinlevel gt half) - 1
+  let kept = 2 * (twinheld gt half) - 1
+  if decided ne -signs[index] | kept ne -signs[index]
+    let wrong = wrong + 1
+  end
   if small[index] > 0
     let delay = tq - edge
     if delay > tdec
       let tdec = delay
+    end
+    let delay = tqpulse - tpc
+    if delay > pulsedec
+      let pulsedec = delay
     end
   end
   if kickpeak > kick
@@ -124,10 +187,12 @@ while cycle le 8
   let cycle = cycle + 1
 end
 let tdec_ns = tdec * 1e9
+let pulse_tdec_ns = pulsedec * 1e9
 let kick_mv = kick * 1e3
 let kick_settle_ns = settle * 1e9
 echo "wrong_decisions = $&wrong"
 echo "tdec_ns = $&tdec_ns"
+echo "pulse_tdec_ns = $&pulse_tdec_ns"
 echo "kick_mv = $&kick_mv"
 echo "kick_settle_ns = $&kick_settle_ns"
 
