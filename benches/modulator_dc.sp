@@ -6,19 +6,23 @@ modulator_dc: whole modulator on transistors, DC input, 256 clocks from wake-up
 
 .control
 set num_threads=1
-* The combiner's XSPICE devices would drop trtol to 1 and double the run time. At the default of 7
-* the long time steps across quiet stretches flipped more held comparator decisions, so 3 is kept.
-set xtrtol=3
+* Keep trtol at 1, the value the combiner's XSPICE devices set anyway. At 3 the time step grew to
+* about 1 ns while pc was high, and regenerated StrongARM latches swapped their outputs in the next
+* step (53 decisions in 192 clocks at ss_cold, 25 at trtol 2, none at 1).
+set xtrtol=1
 save v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(v1) v(v2) i(VDD)
-+ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 5n 100.5u
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pc) v(xdut.p1e) v(xdut.p2)
+tran 5n 100.62u
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
 let x2p = v(xdut.x2p)
 let x2n = v(xdut.x2n)
+let pc = v(xdut.pc)
+let p1e = v(xdut.p1e)
+let p2 = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(v1) v(v2) x1p x1n x2p x2n
+wrdata wave.txt v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(v1) v(v2) x1p x1n x2p x2n pc p1e p2
 
 * ACTIVE POWER OVER THE DECODED CLOCKS
 meas tran idd_avg avg i(VDD) from=25.6u to=100.2u

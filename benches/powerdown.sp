@@ -6,9 +6,10 @@ powerdown: whole modulator held in power-down with the clock running
 
 .control
 set num_threads=1
-* The combiner's XSPICE devices would drop trtol to 1 and double the run time. At the default of 7
-* the long time steps across quiet stretches flipped more held comparator decisions, so 3 is kept.
-set xtrtol=3
+* Keep trtol at 1, the value the combiner's XSPICE devices set anyway. At 3 the time step grew to
+* about 1 ns while pc was high, and regenerated StrongARM latches swapped their outputs in the next
+* step (53 decisions in 192 clocks at ss_cold, 25 at trtol 2, none at 1).
+set xtrtol=1
 save v(clk) i(VDD)
 tran 5n 4.1u
 meas tran idd_avg avg i(VDD) from=0.78125u to=3.90625u

@@ -11,9 +11,10 @@ wakeup: whole modulator from power-down with both integrators at their limit on 
 
 .control
 set num_threads=1
-* The combiner's XSPICE devices would drop trtol to 1 and double the run time. At the default of 7
-* the long time steps across quiet stretches flipped more held comparator decisions, so 3 is kept.
-set xtrtol=3
+* Keep trtol at 1, the value the combiner's XSPICE devices set anyway. At 3 the time step grew to
+* about 1 ns while pc was high, and regenerated StrongARM latches swapped their outputs in the next
+* step (53 decisions in 192 clocks at ss_cold, 25 at trtol 2, none at 1).
+set xtrtol=1
 save v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(rst)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 tran 5n 175.6u
