@@ -1,4 +1,4 @@
-charge_ratio: both stages for sixteen clocks after reset at +0.6 FS, for the coefficient ratios
+charge_ratio: both stages for seventeen clocks after reset at +0.6 FS, for the coefficient ratios
 .param tclk=390.625n
 .param twake={0.75*tclk}
 
@@ -45,11 +45,11 @@ CWX1N x1n 0 25f
 
 .control
 set num_threads=1
-* A regenerated comparator swapped its held decision across long trapezoidal steps, so the
-* decisions are integrated by Gear's method.
-option method=gear
+* At the default trtol of 7 a regenerated comparator swapped its held decision across a long
+* time step. trtol 1 keeps every decision, as in the whole-circuit decks.
+option trtol=1
 save v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)
-tran 1n 9.1u
+tran 1n 9.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)

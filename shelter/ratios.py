@@ -21,7 +21,7 @@ def reset_release(wave):
 
 
 def sequence_samples(wave, steps=STEPS):
-    """x1 and x2 at the end of each p2 from the last clock edge before reset release,
+    """x1 and x2 at the end of each p2 from the first clock edge after reset release,
     with the v1 and v2 decided for the same clock, read late in its p1."""
     time = column(wave, "time")
     half = column(wave, "vdd") / 2
@@ -29,13 +29,12 @@ def sequence_samples(wave, steps=STEPS):
     falling = crossings(time, column(wave, "clk"), half, rising=False)
     release = reset_release(wave)
 
-    before = rising[rising < release]
-    if not len(before):
-        raise WaveError("no clock edge before reset release")
-    rising = rising[rising >= before[-1]][:steps + 1]
-    falling = falling[falling > rising[0]][:steps + 1]
+    # The first transfer after release also carries the charge that moves each virtual ground from
+    # its clamp at vcmi to the level set by the OTA's offset, so the record starts one clock later.
+    rising = rising[rising > release][:steps + 1]
+    falling = falling[falling > rising[0]][:steps + 1] if len(rising) else falling[:0]
     if len(rising) < steps + 1 or len(falling) < steps + 1:
-        raise WaveError(f"the record ends before {steps} clocks from reset release")
+        raise WaveError(f"the record ends before {steps} clocks after reset release")
 
     ends = rising - BEFORE_EDGE
     x1 = sample(wave, "x1p", ends) - sample(wave, "x1n", ends)

@@ -29,17 +29,17 @@ def held(levels, first, change):
     return signal
 
 
-def record(x1, x2, v1, v2, vdd=1.8, rst=True, clocks=None):
+def record(x1, x2, v1, v2, vdd=1.8, rst=True, clocks=None, first=RELEASE_CLOCK):
     settle = lambda k: falling(k - 1) + PERIOD / 4    # x moves in the p2 before clock k
     decide = lambda k: rising(k) + 2e-9               # v moves as p1 of clock k starts
     extra = {
-        "x1p": held(0.9 + x1 / 2, RELEASE_CLOCK, settle), "x1n": held(0.9 - x1 / 2, RELEASE_CLOCK, settle),
-        "x2p": held(0.9 + x2 / 2, RELEASE_CLOCK, settle), "x2n": held(0.9 - x2 / 2, RELEASE_CLOCK, settle),
-        "v1": held(vdd * (np.asarray(v1) > 0), RELEASE_CLOCK, decide),
-        "v2": held(vdd * (np.asarray(v2) > 0), RELEASE_CLOCK, decide),
+        "x1p": held(0.9 + x1 / 2, first, settle), "x1n": held(0.9 - x1 / 2, first, settle),
+        "x2p": held(0.9 + x2 / 2, first, settle), "x2n": held(0.9 - x2 / 2, first, settle),
+        "v1": held(vdd * (np.asarray(v1) > 0), first, decide),
+        "v2": held(vdd * (np.asarray(v2) > 0), first, decide),
     }
     if rst:
-        release = rising(RELEASE_CLOCK) + PERIOD / 8
+        release = rising(RELEASE_CLOCK - 1) + PERIOD / 8
         extra["rst"] = lambda time: np.where(time < release, vdd, 0.0)
     clocks = clocks or RELEASE_CLOCK + CLOCKS + 1
     return build([1] * clocks, vdd=vdd, extra=extra, step=PERIOD / 16)
@@ -61,6 +61,15 @@ def test_nominal_ratios(figures):
 def test_offset_leaves_ratios(figures):
     result = figures(record(*steps(offset1=0.01)))
     assert result["cs1_ci1"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_first_transfer_after_release_left_out(figures):
+    x1, x2, v1, v2 = steps()
+    # The clamped state before release, then a first transfer 20 mV off in x2.
+    x1 = np.concatenate([[0.0], x1])
+    x2 = np.concatenate([[0.0], x2 - 0.02])
+    result = figures(record(x1, x2, [-1] + v1, [-1] + v2, first=RELEASE_CLOCK - 1))
+    assert result["e1_product"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_ci1_of_fifteen_units(figures):
