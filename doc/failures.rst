@@ -142,12 +142,25 @@ Whole modulator
   step there grew past the latch's regeneration, and ngspice settled the bistable in
   either state. Fix: `set xtrtol=3` (25% more run time), and the row
   quantizer_decisions counts such decisions in every modulator_dc run.
-- **Held decisions flipping in the simulator (open).** With the comparator clock as a
-  pulse before p1, modulator_dc still counts decisions against the sign of x1 or x2
-  (2 to 3 at tt, ss_hot and ff_hot, 57 at ss_cold). At ss_cold, clock 65, the stage-1 StrongARM decided
-  correctly on -62 mV, and its latch then flipped between two time points 5.4 ns
-  apart while its inputs did not move. The flip is ngspice settling the bistable
-  latch in its other state across a long time step. Gear integration cut the flips
-  from 15 to 3 in 68 clocks at ss_cold and a 1.5 ns step cap did not help. The row
-  quantizer_decisions stays unmet in signoff/pending. The decode, the stage-2 fit
-  and the wake-up rows are met in the same runs.
+- **Held decisions swapped by the integration method.** With the comparator clock as
+  a pulse before p1, modulator_dc still counted decisions against the sign of x1 or x2
+  (53 at ss_cold at trtol 3). Under trapezoidal integration the time step grew to
+  about 1 ns in the quiet part of the pc pulse, the latch nodes rang by +-0.6 mV from
+  one point to the next, and the regenerated StrongARM jumped to its other state in
+  the following shorter step with its inputs still. A comparator-only deck showed both
+  comparators swap in the same step. trtol 2 still lost 25 decisions at ss_cold,
+  damping the trapezoidal rule (xmu 0.4) made it worse (21 at trtol 1), and Gear at
+  trtol 1 kept every decision at twice the run time. Fix: ``set xtrtol=1`` in every
+  whole-circuit deck, which is what the combiner's XSPICE devices would set anyway,
+  at 1.5 times the run time of trtol 3. The rows quantizer_against_x and
+  quantizer_held count both kinds of loss at every corner.
+- **Power-down current under Gear integration.** pc never fires in the powerdown
+  bench, so both comparator SR latches keep the metastable point of the operating
+  point (latq = latqb = 0.827 V at ff_hot) and the bench read 259 uA. Only the ringing
+  of the trapezoidal rule tips them over, so powerdown stays trapezoidal.
+- **First transfer after reset in the charge-ratio fit.** Under mismatch the fitted
+  Cs2/Cr2 spread by 0.7% (one sample at 1.970), far more than the capacitors allow.
+  The first transfer after reset release carried an extra 11 mV into x2, the charge
+  that moves the virtual grounds from their clamp at vcmi to the level that the
+  OTA's offset sets, and the fit traded it against the x1 gain. Fix: the record
+  starts one clock after release. The same samples then read 1.998 to 2.001.
