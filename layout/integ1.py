@@ -49,8 +49,8 @@ def via(cell, x, y, bottom, top):
         cut, size = CUTS[METALS[level]]
         square(cell, cut, x, y, size)
     for level in range(low, high + 1):
-        if not (level == low == 0 and bottom == "li" and high == low):
-            square(cell, METALS[level], x, y, PAD[METALS[level]])
+        size = 1.18 if METALS[level] == "m4" and high == 5 else PAD[METALS[level]]
+        square(cell, METALS[level], x, y, size)
 
 
 def wire(cell, metal, points, width=None):
@@ -71,7 +71,7 @@ def contacts(cell, cut, x1, y1, x2, y2, size, pitch):
             square(cell, cut, snap(x0 + i * pitch), snap(y0 + j * pitch), size)
 
 
-def tap(cell, kind, x1, y1, x2, y2):
+def tap(cell, kind, x1, y1, x2, y2, metal=True):
     """A substrate (ptap) or well (ntap) tie strip with licons, li and mcons to a met1 strip of the same box."""
     rect(cell, "tap", x1, y1, x2, y2)
     rect(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
@@ -81,8 +81,9 @@ def tap(cell, kind, x1, y1, x2, y2):
     inset = (0.12, 0.2) if horizontal else (0.2, 0.12)
     contacts(cell, "licon", x1 + inset[0], y1 + inset[1], x2 - inset[0], y2 - inset[1], 0.17, 0.36)
     rect(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-    contacts(cell, "mcon", x1 + inset[0], y1 + inset[1], x2 - inset[0], y2 - inset[1], 0.17, 0.36)
-    rect(cell, "m1", x1, y1, x2, y2)
+    if metal:
+        contacts(cell, "mcon", x1 + inset[0], y1 + inset[1], x2 - inset[0], y2 - inset[1], 0.17, 0.36)
+        rect(cell, "m1", x1, y1, x2, y2)
 
 
 class Mos:
@@ -110,9 +111,9 @@ class Mos:
         # GATES AND BARS
         self.pins = []
         nets = list(dict.fromkeys(gates))
-        bars = {nets[0]: (top + sign * 0.3, top + sign * 0.63, y - sign * 0.13)}
+        bars = {nets[0]: (top + sign * 0.36, top + sign * 0.69, y - sign * 0.13)}
         if len(nets) > 1:
-            bars[nets[1]] = (y - sign * 0.3, y - sign * 0.63, top + sign * 0.13)
+            bars[nets[1]] = (y - sign * 0.36, y - sign * 0.69, top + sign * 0.13)
         for i, net in enumerate(gates):
             gx = x + self.GAP + i * pitch
             rect(cell, "poly", gx, bars[net][2], gx + l, bars[net][1])
@@ -144,7 +145,7 @@ class Mos:
                 self.pins.append((net, sx, end))
         if bus:
             wire(cell, "m1", [(bus[0], self.far), (bus[-1], self.far)], 0.3)
-            self.bus = (bus[0], bus[-1])
+            self.bus = (far, bus[0], self.far)
 
 
 def single(cell, kind, w, l, source, gate, drain, x, y, flip=False):
@@ -165,29 +166,36 @@ def mim(cell, x, y, size):
     contacts(cell, "via3", x + 0.4, y + 0.4, x + size - 0.4, y + size - 0.4, 0.2, 1.2)
 
 
+VERTICALS = {}
+
+
 def channel(cell, pins, order, y0, pitch, vertical="m1", track="m2", width=None, min_space=0.42, reach=()):
     """Horizontal tracks, one a net in the given order from y0 upward, and a straight vertical from each
     pin (net, x, y, metal) to its track. Verticals of different nets that would touch are an error.
     Each track also spans the (net, x) points of reach."""
     width = width or WIDTH[track]
     levels = {net: y0 + (i + 0.5) * pitch for i, net in enumerate(order)}
+    landed = []
+    drawn = VERTICALS.setdefault(cell.name, [])
     spans = {}
     for net, x, *_ in list(pins) + list(reach):
         spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
         if len(set(xs)) > 1:
             wire(cell, track, [(min(xs), levels[net]), (max(xs), levels[net])], width)
-    drawn = []
     for net, x, y, *metal in pins:
         level = levels[net]
         for other, ox, oy1, oy2 in drawn:
             if other != net and abs(ox - x) < min_space and min(oy2, max(y, level)) > max(oy1, min(y, level)):
                 raise ValueError(f"verticals of {net} and {other} touch at x={x}")
         drawn.append((net, x, min(y, level), max(y, level)))
-        if metal and metal[0] != vertical:
-            via(cell, x, y, *sorted([metal[0], vertical], key=METALS.index))
-        wire(cell, vertical, [(x, y), (x, level)])
-        via(cell, x, level, *sorted([vertical, track], key=METALS.index))
+        run = metal[0] if metal and METALS.index(metal[0]) > METALS.index(vertical) else vertical
+        if metal and metal[0] != run:
+            via(cell, x, y, *sorted([metal[0], run], key=METALS.index))
+        wire(cell, run, [(x, y), (x, level)])
+        if not any(net == other and level == oy and abs(x - ox) < 0.4 for other, ox, oy in landed):
+            via(cell, x, level, *sorted([run, track], key=METALS.index))
+            landed.append((net, x, level))
     return levels
 
 
@@ -238,6 +246,7 @@ def bootstrap(wsw):
         via(cell, x, levels[net], "m2", "m3")
         wire(cell, "m3", [(x, levels[net]), (x, -1.6)])
         label(cell, "m3", net, x, -1.4)
+    ports = [(net, x, -1.6) for net, x in ports.items()]
     for net, x in [("gate", pins[0][1]), ("top", width - 0.6), ("bottom", 0.8)]:
         label(cell, "m2", net, x, levels[net])
 
@@ -251,3 +260,285 @@ def bootstrap(wsw):
     wire(cell, "m4", [(island, levels["top"]), (island, cap_y + 1)], 0.6)
     wire(cell, "m4", [(island, cap_y + 1), (9, cap_y + 1)], 0.6)
     return cell, ports
+
+
+def abba(a, b, shared, fingers):
+    """Strips a, shared, b, shared, a, ... so that the fingers run A B B A and each pair keeps its own drain."""
+    strips = [[a, shared, b, shared][i % 4] for i in range(fingers + 1)]
+    owners = [a in (strips[i], strips[i + 1]) for i in range(fingers)]
+    return strips, owners
+
+
+def stubs(cell, levels, ports, top, track="m2"):
+    """Ports leave their tracks on met3 and run up to the top edge of the block."""
+    for net, x in ports:
+        via(cell, x, levels[net], track, "m3")
+        wire(cell, "m3", [(x, levels[net]), (x, top)])
+
+
+# AMPLIFIER
+
+def amplifier():
+    """OTA1 in four rows between three channels: sinks, NMOS cascodes and small switches, input pair and
+    PMOS cascodes, tail and top sources. The CMFB switches sit among the small devices."""
+    cell = layout.create_cell("ota1_core")
+
+    # FOLDING SINKS
+    strips, owners = abba("foldp", "foldn", "vss", 28)
+    sinks = Mos(cell, "nfet_lvt", 2, 5, strips, ["vbn"] * 28, 0, 0, far="vss")
+    tap(cell, "p", -0.5, -1.3, sinks.width + 0.5, -0.89)
+    for x in sinks.bus[1], sinks.width - 2 * 2.29 - 0.145:
+        rect(cell, "m1", x - 0.15, -0.89, x + 0.15, -0.5)
+    c3 = sinks.pins
+
+    # NMOS CASCODES AND SMALL SWITCHES
+    y3 = 8.9
+    pair_x, casp_x = 1.5, 30.5
+    casnp = many(cell, "nfet", 40, 1, 8, "foldp", "vbnc", "outp", casp_x, y3)
+    casnn = many(cell, "nfet", 40, 1, 8, "foldn", "vbnc", "outn", casp_x + 37.9, y3)
+    small_n = [("clampinp", 1, 0.15, "vcmi", "rst", "inp", "nfet_lvt"), ("clampinn", 1, 0.15, "vcmi", "rst", "inn", "nfet_lvt"),
+               ("rstbn", 0.42, 1, "vss", "rst", "rstb", "nfet"), ("sharectl", 1, 0.15, "ctl", "p1", "refr", "nfet_lvt"),
+               ("resetctl", 1, 0.15, "vbp", "rst", "ctl", "nfet_lvt"), ("chargebias", 1, 0.15, "vbp", "p2", "refr", "nfet_lvt"),
+               ("chargepb", 0.5, 0.15, "vrefn", "p2", "rpb", "nfet"), ("chargenb", 0.5, 0.15, "vrefn", "p2", "rnb", "nfet")]
+    c2 = casnp.pins + casnn.pins
+    c3 += [casnp.bus, casnn.bus]
+    x = casp_x + 12.5
+    for name, w, l, source, gate, drain, kind in small_n:
+        device = single(cell, kind, w, l, source, gate, drain, x, y3)
+        c2 += device.pins
+        x += device.width + 1.0
+
+    # INPUT PAIR AND PMOS CASCODES
+    y2 = 29.4 + 1.14
+    strips, owners = abba("foldn", "foldp", "tail", 20)
+    pair = Mos(cell, "pfet_lvt", 1, 10, strips, ["inp" if owner else "inn" for owner in owners], pair_x, y2 + 10, flip=True, far="tail")
+    tap(cell, "n", pair_x, pair.far + 0.4, pair_x + pair.width, pair.far + 0.81)
+    rect(cell, "m1", pair_x + 0.1, pair.far, pair_x + 0.4, pair.far + 0.4)
+    rect(cell, "nwell", pair_x - 0.2, y2 - 0.2, pair_x + pair.width + 0.2, pair.far + 1.0)
+    c3 += [pin for pin in pair.pins if pin[0].startswith("fold")]
+    c2 += [pin for pin in pair.pins if pin[0] == "inp"]
+    c1 = [pin for pin in pair.pins if pin[0] == "inn"] + [pair.bus]
+    caspp = many(cell, "pfet_lvt", 140, 1, 28, "topp", "vbpc", "outp", casp_x, y2 + 5, flip=True)
+    caspn = many(cell, "pfet_lvt", 140, 1, 28, "topn", "vbpc", "outn", casp_x + 37.9, y2 + 5, flip=True)
+    c2 += caspp.pins + caspn.pins
+    c1 += [caspp.bus, caspn.bus]
+    tap(cell, "n", casp_x, caspp.far + 0.45, casp_x + 37.9 + caspn.width, caspp.far + 0.86, metal=False)
+    x = casp_x + 37.9 + caspn.width + 1.5
+    for name, w, l, source, gate, drain in [("rstbp", 0.42, 1, "vdd", "rst", "rstb"), ("chargepa", 0.5, 0.15, "vrefp", "p2b", "rpa"),
+                                           ("chargena", 0.5, 0.15, "vrefp", "p2b", "rna")]:
+        device = single(cell, "pfet", w, l, source, gate, drain, x, y2 + w, flip=True)
+        c2 += device.pins
+        x += device.width + 1.0
+    right = x + 1.0
+
+    # TAIL, TOP SOURCES AND CMFB SOURCES
+    c1_y0 = pair.far + 1.2
+    y1 = c1_y0 + 6 * 0.6 + 0.3 + 1.14 + 10
+    tail = many(cell, "pfet", 140, 1, 14, "vdd", "vbp", "tail", pair_x, y1, flip=True)
+    strips, owners = abba("topp", "topn", "vdd", 10)
+    tops = Mos(cell, "pfet", 1, 10, strips, ["vbp"] * 10, pair_x + tail.width + 2, y1, flip=True, far="vdd")
+    strips, owners = abba("topp", "topn", "vdd", 4)
+    controls = Mos(cell, "pfet", 1, 10, strips, ["ctl"] * 4, pair_x + tail.width + tops.width + 4, y1, flip=True, far="vdd")
+    c1 += tail.pins + tops.pins + controls.pins
+    wire(cell, "m1", [(pair_x + 0.145, y1 + 0.45), (pair_x + tail.width + tops.width + controls.width + 4, y1 + 0.45)], 0.3)
+    tap(cell, "n", 0, y1 + 0.9, right, y1 + 1.31)
+    rect(cell, "m1", pair_x, y1 + 0.45, pair_x + 0.3, y1 + 0.9)
+    rect(cell, "nwell", -0.2, y1 - 10.3, right + 0.2, y1 + 1.5)
+    rect(cell, "nwell", casp_x - 0.5, y2 - 5.3, right + 0.2, y1)
+
+    # CHANNELS AND PORTS
+    order = ["vss", "rst", "rstb", "inp", "inn", "vcmi", "refr", "p1", "ctl", "rpb", "rnb", "p2", "vrefn", "vbp", "vdd",
+             "rpa", "rna", "p2b", "vrefp", "vbnc", "vbpc", "outn", "outp"]
+    upper = ["inn", "vbp", "ctl"]
+    x = iter(casp_x + 0.8 + 1.2 * i for i in range(40))
+    reach3, reach2, reach1 = [("vbn", next(x))], [(net, next(x)) for net in order], [(net, next(x)) for net in upper]
+    stubs(cell, channel(cell, c3, ["vbn", "foldp", "foldn"], 6.3, 0.6, reach=reach3), reach3, y1 + 1.8)
+    stubs(cell, channel(cell, c2, order, 15.3, 0.6, reach=reach2), reach2, y1 + 1.8)
+    stubs(cell, channel(cell, c1, ["topp", "topn", "tail", "inn", "vbp", "ctl"], c1_y0, 0.6, reach=reach1), reach1, y1 + 1.8)
+    supply = [("vss", next(x), -1.1), ("vdd", next(x), y1 + 1.1)]
+    for net, x, y in supply:
+        via(cell, x, y, "m1", "m3")
+        wire(cell, "m3", [(x, y), (x, y1 + 1.8)])
+    ports = [(net, x, y1 + 1.8) for net, x in reach3 + reach2 + reach1 + [pin[:2] for pin in supply]]
+    return cell, ports, right
+
+
+# REFERENCE DAC AND TOP-PLATE SWITCHES
+
+SWITCH_PORTS = {"p2", "p2b", "v1", "v1b", "vrefp", "vrefn", "bp", "bn", "tp", "tn", "vgp", "vgn", "p1e", "p2e", "vcmi", "vdd", "vss"}
+
+def switches():
+    """The DAC gates, reference switches and top-plate switches in one row, NMOS then PMOS, pins up."""
+    cell = layout.create_cell("switches")
+    nmos = [("gppa", 1, 0.25, "mid_gpp", "p2", "gpp"), ("gppb", 1, 0.25, "vss", "v1", "mid_gpp"),
+            ("gpna", 1, 0.25, "mid_gpn", "p2", "gpn"), ("gpnb", 1, 0.25, "vss", "v1b", "mid_gpn"),
+            ("gnpa", 0.5, 0.25, "vss", "p2b", "gnp"), ("gnpb", 0.5, 0.25, "vss", "v1", "gnp"),
+            ("gnna", 0.5, 0.25, "vss", "p2b", "gnn"), ("gnnb", 0.5, 0.25, "vss", "v1b", "gnn"),
+            ("mrnp", 4, 0.15, "vrefn", "gnp", "bp"), ("mrnn", 4, 0.15, "vrefn", "gnn", "bn"),
+            ("mtcp", 2, 0.15, "vcmi", "p1e", "tp"), ("mtcn", 2, 0.15, "vcmi", "p1e", "tn"),
+            ("mvgp", 5.5, 0.15, "vgn", "p2e", "tp"), ("mvgn", 5.5, 0.15, "vgp", "p2e", "tn")]
+    pins, right = row(cell, "nfet", nmos, 0, 0)
+    tap(cell, "p", -0.6, -1.01, right + 0.4, -0.6)
+    pins.append(("vss", -0.4, -0.8))
+    pmos = [("gppa", 1, 0.25, "vdd", "p2", "gpp"), ("gppb", 1, 0.25, "vdd", "v1", "gpp"),
+            ("gpna", 1, 0.25, "vdd", "p2", "gpn"), ("gpnb", 1, 0.25, "vdd", "v1b", "gpn"),
+            ("gnpa", 2, 0.25, "vdd", "p2b", "mid_gnp"), ("gnpb", 2, 0.25, "mid_gnp", "v1", "gnp"),
+            ("gnna", 2, 0.25, "vdd", "p2b", "mid_gnn"), ("gnnb", 2, 0.25, "mid_gnn", "v1b", "gnn"),
+            ("mrpp", 11, 0.15, "vrefp", "gpp", "bp"), ("mrpn", 11, 0.15, "vrefp", "gpn", "bn")]
+    start = right + 1.6
+    more, right = row(cell, "pfet", pmos, start, 0)
+    tap(cell, "n", start - 0.5, -1.01, right + 1.1, -0.6)
+    rect(cell, "nwell", start - 0.7, -1.2, right + 1.3, 11.5)
+    pins += more + [("vdd", right + 0.9, -0.8)]
+    order = ["vss", "vdd", "p2", "p2b", "v1", "v1b", "mid_gpp", "mid_gpn", "mid_gnp", "mid_gnn", "gpp", "gpn", "gnp", "gnn",
+             "vrefp", "vrefn", "bp", "bn", "p1e", "p2e", "vcmi", "tp", "tn", "vgp", "vgn"]
+    reach = [(net, 1.0 + 1.2 * i) for i, net in enumerate(order) if net in SWITCH_PORTS]
+    stubs(cell, channel(cell, pins, order, 12.4, 0.6, reach=reach), reach, 28.0)
+    return cell, [(net, x, 28.0) for net, x in reach], right + 1.3
+
+
+# CMFB CAPACITORS
+
+def cmfb_caps():
+    """Sense and refresh units in one row, plates up into a channel."""
+    cell = layout.create_cell("cmfb_caps")
+    units = [("ctl", "outp", 8.4)] + [("refr", net, 3.39) for net in ["rpa", "rpa", "rpb", "rpb", "rna", "rna", "rnb", "rnb"]] + [("ctl", "outn", 8.4)]
+    pins, x = [], 0
+    for top, bottom, size in units:
+        mim(cell, x, 0, size)
+        pins += [(bottom, x + 0.5, size + 0.14, "m3"), (top, x + size - 1.0, size - 0.4, "m4")]
+        x += size + 2.0
+    order = ["outp", "outn", "rpa", "rpb", "rna", "rnb", "ctl", "refr"]
+    reach = [(net, x - 1.0 + 1.0 * i) for i, net in enumerate(order)]
+    stubs(cell, channel(cell, pins, order, 8.4 + 1.8, 0.8, vertical="m3", min_space=0.8, reach=reach), reach, 17.2)
+    return cell, [(net, x, 17.2) for net, x in reach], x - 1.0 + 1.0 * len(order)
+
+
+# CAPACITOR ARRAY
+
+def array():
+    """Cs1 and Ci1 in rows that mirror about the middle one, inside a ring of dummy units. Each active
+    row sends its top plate to a met4 track in the gap next to it, and the tracks reach met5 buses on
+    either side. Bottom plates go down through via2 to met2 lines under the array."""
+    cell = layout.create_cell("array")
+    unit, pitch = 8.4, 10.0
+    rows = {5: ("vgn", "x1p"), 4: ("vgp", "x1n"), 2: ("vgp", "x1n"), 1: ("vgn", "x1p")}
+    middle = {1: ("tp", "bp"), 2: ("tp", "bp"), 3: ("tn", "bn"), 4: ("tn", "bn"), 5: ("tn", "bn"), 6: ("tn", "bn"), 7: ("tp", "bp"), 8: ("tp", "bp")}
+    gap = {5: 5 * pitch + unit + 0.8, 4: 4 * pitch + unit + 0.8, 2: pitch + unit + 0.8, 1: unit + 0.8,
+           "tp": 3 * pitch + unit + 0.8, "tn": 2 * pitch + unit + 0.8}
+    drops = []
+
+    # UNITS AND TOP PLATES
+    for column in range(10):
+        for line in range(7):
+            x, y = column * pitch, line * pitch
+            mim(cell, x, y, unit)
+            if column in (0, 9) or line in (0, 6):
+                # dummy: top plate down to its own bottom plate beside the capm, on the outer side
+                dx, dy = (-0.55, unit / 2) if column == 0 else (unit + 0.55, unit / 2) if column == 9 else (unit / 2, -0.55 if line == 0 else unit + 0.55)
+                wire(cell, "m3", [(x + dx, y + dy), (x + unit / 2, y + unit / 2)], 0.6)
+                square(cell, "via3", x + dx, y + dy, 0.2)
+                square(cell, "m4", x + dx, y + dy, 0.6)
+                wire(cell, "m4", [(x + dx, y + dy), (x + unit / 2, y + unit / 2)], 0.6)
+                continue
+            net = rows[line][0] if line != 3 else middle[column][0]
+            level = gap[line] if line != 3 else gap[net]
+            wire(cell, "m4", [(x + unit / 2, y + unit / 2), (x + unit / 2, level)], 1.0)
+
+    # BOTTOM PLATES
+    left, right = pitch - 0.14, 8 * pitch + unit + 0.14
+    for line in (1, 2, 4, 5):
+        rect(cell, "m3", left, line * pitch - 0.14, right, line * pitch + unit + 0.14)
+    for first, last in [(1, 2), (3, 6), (7, 8)]:
+        rect(cell, "m3", first * pitch - 0.14, 3 * pitch - 0.14, last * pitch + unit + 0.14, 3 * pitch + unit + 0.14)
+    rect(cell, "m3", -0.14, -0.14, 9 * pitch + unit + 0.14, unit + 0.14)
+    rect(cell, "m3", -0.14, 6 * pitch - 0.14, 9 * pitch + unit + 0.14, 6 * pitch + unit + 0.14)
+    rect(cell, "m3", -0.14, 0, unit + 0.14, 6 * pitch + unit)
+    rect(cell, "m3", 9 * pitch - 0.14, 0, 9 * pitch + unit + 0.14, 6 * pitch + unit)
+    bottom = -3.0
+    lines = {"x1p": (3, [5, 1]), "x1n": (5, [4, 2]), "bp": (1, [3]), "bn": (4, [3]), "bp_right": (7, [3])}
+    for net, (column, lines_at) in lines.items():
+        x = column * pitch + unit + 0.8
+        for line in lines_at:
+            via(cell, x, line * pitch + unit / 2, "m2", "m3")
+        wire(cell, "m2", [(x, max(lines_at) * pitch + unit / 2), (x, bottom)])
+        via(cell, x, bottom, "m2", "m4")
+        drops.append((net.split("_")[0], x, bottom))
+
+    # TRACKS AND SIDE BUSES
+    sides = {"vgn": -2.4, "tp": -5.6, "vgp": 9 * pitch + unit + 2.4, "tn": 9 * pitch + unit + 5.6}
+    for key, level in gap.items():
+        net = rows[key][0] if key in rows else key
+        edge = sides[net]
+        wire(cell, "m4", [(pitch + unit / 2 if edge > 0 else 8 * pitch + unit / 2, level), (edge, level)], 0.5)
+        via(cell, edge, level, "m4", "m5")
+    for net, x in sides.items():
+        wire(cell, "m5", [(x, max(level for key, level in gap.items() if (rows[key][0] if key in rows else key) == net)), (x, bottom)])
+        via(cell, x, bottom, "m4", "m5")
+        drops.append((net, x, bottom))
+    wire(cell, "m4", [(pitch + unit / 2, -0.55), (pitch + unit / 2, bottom)], 0.6)
+    drops.append(("vss", pitch + unit / 2, bottom))
+    return cell, drops
+
+
+# FIRST INTEGRATOR
+
+PORTS = ["vinp", "vinn", "x1p", "x1n", "vrefp", "vrefn", "vcm", "vcmi", "v1", "v1b", "p1", "p1b", "p1e", "p2", "p2b",
+         "p2e", "rst", "vbp", "vbpc", "vbnc", "vbn", "vdd", "vss"]
+TRACKS = ["vdd", "vinp", "vinn", "vrefp", "vrefn", "vcm", "vcmi", "v1", "v1b", "p1", "p1b", "p1e", "p2", "p2b", "p2e",
+          "rst", "rstb", "vbp", "vbpc", "vbnc", "vbn", "ctl", "refr", "rpa", "rpb", "rna", "rnb",
+          "vss", "x1p", "x1n", "bp", "bn", "tp", "tn", "vgp", "vgn"]
+
+
+def integ1():
+    top = layout.create_cell("integ1")
+    pins, x = [], 0.0
+
+    def place(cell, ports, width, nets={}, mirror=False, top_edge=None):
+        nonlocal x
+        if mirror:
+            trans = db.DTrans(db.DTrans.M0, db.DVector(x, -1.6))
+            ports = [(net, px, 0.0) for net, px, _ in ports]
+        else:
+            trans = db.DTrans(db.DVector(x, -ports[0][2]))
+            ports = [(net, px, 0.0) for net, px, _ in ports]
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        pins.extend((nets.get(net, net), x + px, y, "m3") for net, px, y in ports)
+        x += width + 3.0
+
+    # BLOCKS ALONG THE CHANNEL
+    cells = {wsw: bootstrap(wsw) for wsw in (1, 2, 6)}
+    boot_width = {wsw: cell.bbox().to_dtype(layout.dbu).width() for wsw, (cell, _) in cells.items()}
+
+    def boot(wsw, source, drain, on, onb):
+        cell, ports = cells[wsw]
+        place(cell, ports, boot_width[wsw], {"in": source, "out": drain, "on": on, "onb": onb}, mirror=True)
+
+    boot(1, "x1p", "rpa", "p1", "p1b")
+    boot(1, "x1p", "rpb", "p1", "p1b")
+    boot(2, "vcm", "x1p", "rst", "rstb")
+    boot(6, "vinp", "bp", "p1", "p1b")
+    place(*switches())
+    array_x = x
+    place(*amplifier(), nets={"inp": "vgp", "inn": "vgn", "outp": "x1p", "outn": "x1n"})
+    place(*cmfb_caps(), nets={"outp": "x1p", "outn": "x1n"})
+    boot(6, "vinn", "bn", "p1", "p1b")
+    boot(2, "vcm", "x1n", "rst", "rstb")
+    boot(1, "x1n", "rna", "p1", "p1b")
+    boot(1, "x1n", "rnb", "p1", "p1b")
+
+    # CAPACITOR ARRAY OVER THE CHANNEL
+    cell, drops = array()
+    height = len(TRACKS) * 0.8 + 1.0
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(array_x, height + 3.5))))
+    pins += [(net, array_x + px, height + 3.5 + py, "m4") for net, px, py in drops]
+    levels = channel(top, pins, TRACKS, 0.5, 0.8, vertical="m3", min_space=0.8)
+    for net in PORTS:
+        label(top, "m2", net, min(px for other, px, *_ in pins if other == net), levels[net])
+    return top
+
+
+if __name__ == "__main__":
+    integ1()
+    os.makedirs("build/gds", exist_ok=True)
+    layout.write("build/gds/integ1.gds")
