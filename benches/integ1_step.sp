@@ -45,8 +45,20 @@ XQ2 x2p x2n pc q2 q2b vdd 0 comparator
 * ROUTE TO STAGE 2
 CWX1P x1p 0 25f
 CWX1N x1n 0 25f
+
+* BLOCKS THAT STAY SCHEMATIC
+* signoff supplies the cells that a configuration lists and drops these copies of them, so the
+* drawn-integrator configuration, which lists integ1 alone, takes the rest from here.
 .include $ROOT/circuit/integ1.sp
 .include $ROOT/circuit/integ2.sp
+.include $ROOT/circuit/ota2.sp
+.include $ROOT/circuit/bootstrap.sp
+.include $ROOT/circuit/bootstrap_core.sp
+.include $ROOT/circuit/nand2.sp
+.include $ROOT/circuit/nor2.sp
+.include $ROOT/circuit/comparator.sp
+.include $ROOT/circuit/clkgen.sp
+.include $ROOT/circuit/bias.sp
 
 .control
 set num_threads=1

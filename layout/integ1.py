@@ -1,4 +1,3 @@
-import math
 import os
 
 import klayout.db as db
@@ -494,16 +493,13 @@ def integ1():
     top = layout.create_cell("integ1")
     pins, x = [], 0.0
 
-    def place(cell, ports, width, nets={}, mirror=False, top_edge=None):
+    def place(cell, ports, width, nets={}, mirror=False):
+        """Next block along the row, its port stubs ending on the lower edge of the channel at y = 0."""
         nonlocal x
-        if mirror:
-            trans = db.DTrans(db.DTrans.M0, db.DVector(x, -1.6))
-            ports = [(net, px, 0.0) for net, px, _ in ports]
-        else:
-            trans = db.DTrans(db.DVector(x, -ports[0][2]))
-            ports = [(net, px, 0.0) for net, px, _ in ports]
+        edge = ports[0][2]
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x, edge)) if mirror else db.DTrans(db.DVector(x, -edge))
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        pins.extend((nets.get(net, net), x + px, y, "m3") for net, px, y in ports)
+        pins.extend((nets.get(net, net), x + px, 0.0, "m3") for net, px, _ in ports)
         x += width + 3.0
 
     # BLOCKS ALONG THE CHANNEL
