@@ -37,7 +37,7 @@ it. Where the covering run is later work, it says so.
        of at least 35 MHz into 1.0 pF.
      - Row integ1_settle on integ1_step at the four corners with the real switches, the
        50 ohm references and the comparator and stage-2 load. Again on the extraction
-       when integ1 is drawn (later work).
+       in signoff/integ1.toml (77.0 ns at ss_hot, the worst corner).
    * - R3
      - OTA2 sees a feedback factor near 0.9 in p1, so a margin read in p2 alone is
        optimistic.
@@ -71,8 +71,9 @@ it. Where the covering run is later work, it says so.
    * - R7
      - The locked limits had no configuration for the drawn first integrator.
      - blocking the extracted row
-     - integ1 gets its own kind-analog configuration when it is drawn.
-     - Later work, listed in signoff/pending.
+     - integ1 gets its own kind-analog configuration now that it is drawn.
+     - `signoff run signoff/integ1.toml`: zero DRC errors, an LVS match and integ1_settle
+       on the extraction at the four corners. The planted layout fault fails lvs.
    * - R8
      - A 140 fF MIM unit gives Cs1 below 0.5 pF at the low-capacitance corner.
      - minor

@@ -67,6 +67,24 @@ the model rows are not built yet.
 | Fitted stage-2 v1 feedback over v2 feedback, nominally Cd2/Cr2 = 1/2 | at least 0.45, at most 0.55 | 0.49996 |  | tt | schematic | met |
 | Both differential integrator outputs just before reset is released, from the full-scale state | at most 10 | 0.0034701 | mV | ss_cold | schematic | met |
 
+
+### Drawn first integrator
+
+`signoff run signoff/integ1.toml` on this revision ends in SIGNOFF PASS. It simulates
+integ1_step on the extracted layout (capacitance only) with the blocks that stay schematic
+around it.
+
+| Item | tt | ss_hot | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|
+| First-integrator settling to 0.05% after a 0.5 V differential step (ns) | 57.0 | 77.0 | 65.0 | 55.3 | at most 100 | extracted layout |
+
+DRC finds no error in the kit's KLayout deck or Magic's full rules, LVS matches, the
+bounding box is 71,720 um² and the extraction holds 2,749 fF of wiring capacitance. The
+planted fault (a Cs1 unit on the wrong top-plate track) fails lvs. Every bench of
+signoff/modulator.toml that instantiates integ1 now simulates the same extraction. Of
+those, only integ1_step was run again (57.0 ns at tt, as above); the whole-circuit rows in
+the first table come from the schematic.
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -89,13 +107,15 @@ through XSPICE d_cosim and Icarus.
 
 ```
 make typical      # whole modulator at tt, +0.25 FS (make typical VIN=-0.5 for another input)
-make test         # the Python tests, then signoff run on signoff/modulator.toml
+make test         # the Python tests, then signoff run on signoff/integ1.toml and signoff/modulator.toml
+make layout       # draws the first integrator, signs it off on its extraction, renders doc/integ1_layout.png
 ```
 
 `make typical` builds the combiner's Icarus image, runs the modulator_dc testbench at the
 typical corner and prints the decoded output and its error. `make logic` runs the
-combiner's self-checking bench and the OpenROAD flow. `make corners`, `make mismatch`,
-`make layout` and `make model-sndr` are not built yet and stop with an error.
+combiner's self-checking bench and the OpenROAD flow. `make corners`, `make mismatch` and
+`make model-sndr` are not built yet and stop with an error. `make gds` only draws
+build/gds/integ1.gds, which both configurations read, so `make test` draws it first.
 
 The project needs these tools on the machine:
 
@@ -117,12 +137,13 @@ The project needs these tools on the machine:
 | flow/ | the combiner's OpenROAD configuration, constraints and flow script |
 | shelter/ | decode, SNDR, settling, stage-fit and slack routines used by the benches |
 | tests/ | pytest tests of shelter/, and tests/faults/ with the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and the CPU record |
+| layout/ | the klayout.db script that draws the first integrator, and its picture script |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, the CPU record and the first integrator's layout |
 
 ## Status
 
-This is a first cut on transistors. Every figure above comes from the schematic with
-estimated wire loads, not from a layout. The behavioural model, the SNDR rows, the drawn
-first integrator and the datasheet are not built yet; signoff/pending lists them with
-every unmet row.
+This is a first cut on transistors. The first integrator is drawn and signed off on its
+extraction (doc/integ1_layout.rst). The figures of the table above were recorded on the
+schematic with estimated wire loads, before it was drawn. The behavioural model, the SNDR
+rows and the datasheet are not built yet; signoff/pending lists them with every unmet row.
