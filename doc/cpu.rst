@@ -76,3 +76,15 @@ The whole-circuit benches use a 5 ns print step, because ngspice also caps the t
 step at the print step, and `set xtrtol=3` in place of the 1 that the combiner's XSPICE
 devices would force. 256 clocks at tt took about 34 minutes with a 0.5 ns step and
 trtol 1, 8.5 minutes at trtol 7 and 13 minutes at trtol 3.
+
+Drawn first integrator
+----------------------
+
+The table above was measured on the schematic, before integ1 was drawn. Since then every
+bench that instantiates integ1 simulates its extraction, which holds each gate finger as
+its own device and about 1,000 wiring capacitors. One `signoff run signoff/integ1.toml`
+on one core took 8.5 minutes: about 130 s for each integ1_step run, against about 90 s on
+the schematic, and 7 s, 4 s and 3 s for DRC, LVS and the extraction. modulator_dc at
+ss_cold took 1,066 s alone on the extraction, 27% more than the 836 s above and within
+its 22-minute limit. At the same ratio wakeup at ss_cold would need about 30 minutes of
+its 36.
