@@ -346,7 +346,7 @@ def amplifier():
     rect(cell, "nwell", casp_x - 0.5, y2 - 5.3, right + 0.2, y1)
 
     # CHANNELS AND PORTS
-    order = ["vss", "rst", "rstb", "inp", "inn", "vcmi", "refr", "p1", "ctl", "rpb", "rnb", "p2", "vrefn", "vbp", "vdd",
+    order = ["vss", "rst", "rstb", "inp", "inn", "vcmi", "p1", "refr", "ctl", "vbp", "vdd", "p2", "vrefn", "rpb", "rnb",
              "rpa", "rna", "p2b", "vrefp", "vbnc", "vbpc", "outn", "outp"]
     upper = ["inn", "vbp", "ctl"]
     x = iter(casp_x + 0.8 + 1.2 * i for i in range(40))
@@ -407,10 +407,10 @@ def cmfb_caps():
         mim(cell, x, 0, size)
         pins += [(bottom, x + 0.5, size + 0.14, "m3"), (top, x + size - 1.0, size - 0.4, "m4")]
         x += size + 2.0
-    order = ["outp", "outn", "rpa", "rpb", "rna", "rnb", "ctl", "refr"]
-    reach = [(net, x - 1.0 + 1.0 * i) for i, net in enumerate(order)]
-    stubs(cell, channel(cell, pins, order, 8.4 + 1.8, 0.8, vertical="m3", min_space=0.8, reach=reach), reach, 17.2)
-    return cell, [(net, x, 17.2) for net, x in reach], x - 1.0 + 1.0 * len(order)
+    order = ["outp", "outn", "rpa", "rpb", "rna", "rnb", "vss", "ctl", "refr"]
+    reach = [(net, x - 1.0 + 1.0 * i) for i, net in enumerate(order)] + [("vss", 0)]
+    stubs(cell, channel(cell, pins, order, 8.4 + 1.8, 0.8, vertical="m3", min_space=0.8, reach=reach), reach[:-1], 18.0)
+    return cell, [(net, x, 18.0) for net, x in reach[:-1]], x - 1.0 + 1.0 * len(order)
 
 
 # CAPACITOR ARRAY
@@ -484,9 +484,12 @@ def array():
 
 PORTS = ["vinp", "vinn", "x1p", "x1n", "vrefp", "vrefn", "vcm", "vcmi", "v1", "v1b", "p1", "p1b", "p1e", "p2", "p2b",
          "p2e", "rst", "vbp", "vbpc", "vbnc", "vbn", "vdd", "vss"]
-TRACKS = ["vdd", "vinp", "vinn", "vrefp", "vrefn", "vcm", "vcmi", "v1", "v1b", "p1", "p1b", "p1e", "p2", "p2b", "p2e",
-          "rst", "rstb", "vbp", "vbpc", "vbnc", "vbn", "ctl", "refr", "rpa", "rpb", "rna", "rnb",
-          "vss", "x1p", "x1n", "bp", "bn", "tp", "tn", "vgp", "vgn"]
+# ctl and refr have only bias tracks beside them, because any coupling from a signal node
+# to the CMFB control node that its twin lacks turns the differential output into a
+# common-mode ripple.
+TRACKS = ["vdd", "vinp", "vinn", "vrefp", "vrefn", "vcm", "v1", "v1b", "p1", "p1b", "p1e", "rpa", "rpb", "rna", "rnb",
+          "p2", "p2b", "p2e", "rst", "rstb", "vcmi", "vbp", "ctl", "refr", "vbpc", "vbnc", "vbn",
+          "vss", "x1p", "x1n", "bp", "bn", "tp", "vgp", "vgn", "tn"]
 
 
 def integ1():
