@@ -1,6 +1,7 @@
 SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON = build/venv/bin/python
 PYTHON_PACKAGES = numpy==2.5.5 pytest==9.2.0
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIN ?= 0.25
 CONFIG = signoff/modulator.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,9 +12,9 @@ TYPICAL_RUN = build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/tt_vin_
 # The benches' post steps and the flow script call python3, so the environment's comes first.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff corners mismatch layout model-sndr logic clean
+.PHONY: all typical test pytest signoff corners mismatch layout gds model-sndr logic clean
 
-all: build/combiner.vvp build/venv/installed
+all: build/combiner.vvp build/venv/installed build/gds/integ1.gds
 
 include mk/logic.mk
 
@@ -51,6 +52,16 @@ signoff: all
 	done; \
 	exit $$status
 
+# LAYOUT
+gds: build/gds/integ1.gds
+
+build/gds/integ1.gds: layout/integ1.py
+	$(LAYOUT_PYTHON) layout/integ1.py
+
+layout: all
+	signoff run signoff/integ1.toml
+	$(LAYOUT_PYTHON) layout/integ1_png.py
+
 # LOGIC
 logic: combiner-tb
 	flow/combiner_flow.sh
@@ -76,7 +87,7 @@ mismatch: all
 	signoff sim $(SWEEPS) ota_offset comparator_offset charge_ratio --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch
 
 # NOT BUILT YET
-layout model-sndr:
+model-sndr:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
 
