@@ -96,3 +96,83 @@ it. Where the covering run is later work, it says so.
        and prints the differential residue just before reset is released.
      - Row reset_residue (at most 10 mV) on wakeup at the four corners, which now starts
        at +1.0 V differential on both integrators with +0.9 FS in.
+
+Review of the first cut
+-----------------------
+
+A second review read the landed netlists, benches, product code and CI, traced one
+ss_cold run node by node, and ran the product code on made-up records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - At ss_cold a regenerated StrongARM swapped its outputs across one long
+       trapezoidal time step with pc high and its inputs still (57 decisions in 192
+       clocks).
+     - blocking the quantizer row
+     - ``set xtrtol=1`` in every whole-circuit deck (trtol 1 in charge_ratio). The
+       decision count is split into decisions against x and decisions changed while
+       held, read after pc falls and again at the fall of clk, of p1e and of p2.
+       comparator_tran is also clocked by clkgen's pc pulse.
+     - Rows quantizer_against_x and quantizer_held (0 at the four corners) on
+       modulator_dc, comparator_decisions on comparator_tran, tests in
+       tests/test_stages.py.
+   * - Q2
+     - The first stage's error cancels only when 2 (Cs2/Cr2) (Cs1/Ci1) = 1, but the row
+       checked Cs2/Cr2 alone, so a Ci1 of 15 units passed every row.
+     - costs SNDR
+     - The product is fitted and held within 1%.
+     - Row e1_cancellation on modulator_dc at the four corners, and row
+       e1_product_mismatch on the short charge_ratio deck over 20 mismatch samples.
+   * - Q3
+     - integ1_step drove v1 from ideal sources.
+     - minor
+     - v1 and v1b come from the project's nor2 and nand2 gates.
+     - integ1_step at the four corners, schematic and extracted.
+   * - Q4
+     - The boost capacitor had its met3 plate on the boosted node.
+     - minor
+     - ``xboost top bottom``, and the layout follows it.
+     - switch_sweep. The terminal-pair row stays unmet (1.987 V at ff_hot), with three
+       attempts in doc/failures.rst.
+   * - Q5
+     - The decode read an unknown bit as 0, averaged impossible codes, and judged the
+       wake window only against its own later window.
+     - blocking the decode rows
+     - Bits between 10% and 90% of vdd and codes outside +-1, +-3, +-5 after reset are
+       rejected, and the settled wake-up decode is judged against the input.
+     - Row wake_settled on wakeup, tests in tests/test_clock.py and tests/test_decode.py.
+   * - Q6
+     - The CM figure passed a CM pinned at 0.2 V, and wakeup started with the CM at
+       0.9 V.
+     - blocking wake_cm
+     - A pd fall is required, each phase level must lie within 25 mV of vcm and the two
+       phases within 10 mV of each other. wakeup starts from the power-down levels
+       (outputs at vdd and vdd - 1 V, virtual grounds at 0 V).
+     - Row wake_cm on wakeup, tests in tests/test_settling.py.
+   * - Q7
+     - Five mutations of the product code survived the tests.
+     - minor
+     - Cases that catch each, and garbled options that fail.
+     - pytest.
+   * - Q8
+     - A pytest failure skipped the sign-off, PDK_ROOT was not exported, and pending was
+       not printed on an early failure.
+     - blocking CI
+     - Independent steps with a combined status, a virtual environment, exported paths,
+       the tools checked first and pending printed from a trap.
+     - .ci/run.
+   * - Q9
+     - The README miscounted the wake clocks, and ``make typical VIN=-0.5`` printed an
+       error against +0.25.
+     - minor
+     - The wake clocks count from the fall of pd, and the bench's decode takes its input
+       from vin_fs.
+     - ``make typical VIN=-0.5``.
