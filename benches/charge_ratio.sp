@@ -42,12 +42,12 @@ CWX1P x1p 0 25f
 CWX1N x1n 0 25f
 .include $ROOT/circuit/integ1.sp
 .include $ROOT/circuit/integ2.sp
+* At the default trtol of 7 alone a regenerated comparator swapped its held decision across a
+* long time step, so the step is held short while pc is high, as in the whole-circuit decks.
+.include $ROOT/benches/step_control.inc
 
 .control
 set num_threads=1
-* At the default trtol of 7 a regenerated comparator swapped its held decision across a long
-* time step. trtol 1 keeps every decision, as in the whole-circuit decks.
-option trtol=1
 save v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)
 tran 1n 9.5u
 set wr_singlescale

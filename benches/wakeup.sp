@@ -3,6 +3,7 @@ wakeup: whole modulator from power-down with both integrators at their limit on 
 .param tclk=390.625n
 .param twake={0.75*tclk}
 .include $ROOT/benches/modulator_bench.inc
+.include $ROOT/benches/step_control.inc
 
 * Both integrators start at full scale on the same side as the input, from the
 * levels that a long power-down leaves. The powerdown bench finds the outputs at vdd
@@ -14,18 +15,27 @@ wakeup: whole modulator from power-down with both integrators at their limit on 
 
 .control
 set num_threads=1
-* Keep trtol at 1, the value the combiner's XSPICE devices set anyway. At 3 the time step grew to
-* about 1 ns while pc was high, and regenerated StrongARM latches swapped their outputs in the next
-* step (53 decisions in 192 clocks at ss_cold, 25 at trtol 2, none at 1).
-set xtrtol=1
-save v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(rst)
-+ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 5n 175.6u
+* trtol 7 in place of the 1 that the combiner's XSPICE devices would set, with the time step
+* held short by step_control.inc while pc is high. Without it, at trtol 3, the step grew to about
+* 1 ns with pc high and regenerated StrongARM latches swapped their outputs in the next step (53
+* decisions in 192 clocks at ss_cold). trtol 1 kept them too but did not finish in 40 minutes.
+set xtrtol=7
+save v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(rst) v(v1) v(v2)
++ v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pc) v(xdut.p1e) v(xdut.p2)
+* 384 clocks from the fall of pd: the 64 wake clocks, then the settled decode of clocks 256 to 383.
+tran 5n 150.6u
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+let pc = v(xdut.pc)
+let p1e = v(xdut.p1e)
+let p2 = v(xdut.p2)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) cm1 cm2
+wrdata wave.txt v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(v1) v(v2) cm1 cm2 x1p x1n x2p x2n pc p1e p2
 
 * INTEGRATOR STATE JUST BEFORE RESET RELEASE
 let x1d = v(xdut.x1p) - v(xdut.x1n)

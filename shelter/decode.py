@@ -9,7 +9,7 @@ import numpy as np
 
 from .clock import read_codes
 from .settling import cm_settle_time
-from .stages import stage_figures
+from .stages import decision_figures, stage_figures
 from .wave import WaveError, read_wave
 
 DECODE_START = 64
@@ -115,10 +115,14 @@ def parse(arguments):
     modes = parser.add_subparsers(dest="mode", required=True)
     dc = modes.add_parser("dc", help="decoded DC error against the input")
     dc.add_argument("--stages", action="store_true",
-                    help="also fit the integrator steps (needs x1p x1n x2p x2n v1 v2)")
+                    help="also fit the integrator steps and count the decisions "
+                    "(needs x1p x1n x2p x2n v1 v2 pc p1e p2)")
     wakeup = modes.add_parser("wakeup", help="wake-up decode, settled decode and common-mode settling")
     wakeup.add_argument("--settled-length", type=positive_count, default=DECODE_LENGTH,
                         help="clocks in the settled decode from clock 256")
+    wakeup.add_argument("--decisions", action="store_true",
+                        help="also count the decisions against x and those changed while held "
+                        "(needs x1p x1n x2p x2n v1 v2 pc p1e p2)")
     wakeup.add_argument("--cm", action="append",
                         help="common-mode column, or two columns joined by a comma (default cm1, cm2)")
     for mode in (dc, wakeup):
@@ -153,9 +157,12 @@ def figures(options):
     settled, settled_error = settled_error_pct(codes, expected, options.settled_length)
     common_modes = [names.split(",") for names in options.cm or ["cm1", "cm2"]]
     settle = cm_settle_time(wave, common_modes)
-    return {"error_pct": f"{error:.4f}", "decoded_fs": f"{decoded:.5f}",
-            "settled_error_pct": f"{settled_error:.4f}", "settled_fs": f"{settled:.5f}",
-            "cm_settle_us": f"{settle * 1e6:.3f}"}
+    results = {"error_pct": f"{error:.4f}", "decoded_fs": f"{decoded:.5f}",
+               "settled_error_pct": f"{settled_error:.4f}", "settled_fs": f"{settled:.5f}",
+               "cm_settle_us": f"{settle * 1e6:.3f}"}
+    if options.decisions:
+        results.update(decision_figures(wave))
+    return results
 
 
 def main(arguments=None):

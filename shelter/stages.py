@@ -101,12 +101,24 @@ def changed_decisions(v, held):
     return int(np.count_nonzero(np.any(held != v, axis=0)))
 
 
+def decision_counts(x1, x2, v1, v2, held1, held2):
+    """Decisions of both stages against x, and decisions changed while held."""
+    return {
+        "decisions_against_x": f"{wrong_decisions(x1, v1) + wrong_decisions(x2, v2)}",
+        "decisions_changed_held": f"{changed_decisions(v1, held1) + changed_decisions(v2, held2)}",
+    }
+
+
+def decision_figures(wave):
+    """The two decision counts alone, for a run whose input gives no fit."""
+    return decision_counts(*stage_samples(wave))
+
+
 def stage_figures(wave):
-    x1, x2, v1, v2, held1, held2 = stage_samples(wave)
+    samples = stage_samples(wave)
+    x1, x2, v1, v2, _, _ = samples
     stage1_v1 = fit_stage1(x1, v1)
     x1_gain, v1_gain, v2_gain = fit_stage2(x1, x2, v1, v2)
-    against = wrong_decisions(x1, v1) + wrong_decisions(x2, v2)
-    changed = changed_decisions(v1, held1) + changed_decisions(v2, held2)
     return {
         "stage1_v1": f"{stage1_v1:.5f}",
         "stage2_x1": f"{x1_gain:.5f}",
@@ -115,6 +127,5 @@ def stage_figures(wave):
         "stage2_ratio": f"{x1_gain / -v2_gain:.5f}",
         "stage2_feedback_ratio": f"{v1_gain / v2_gain:.5f}",
         "e1_cancellation": f"{e1_cancellation(stage1_v1, x1_gain, v2_gain):.5f}",
-        "decisions_against_x": f"{against}",
-        "decisions_changed_held": f"{changed}",
+        **decision_counts(*samples),
     }

@@ -37,6 +37,12 @@ def wakeup_wave(tmp_path):
     return write(tmp_path / "wakeup.txt", wakeup_columns())
 
 
+def test_wakeup_decisions_need_the_phase_columns(wakeup_wave):
+    # The record has y, the clock and the common modes, but no pc, p1e, p2 or integrator outputs.
+    assert main(["--file", str(wakeup_wave), "wakeup", "--expect", "0.9"]) == 0
+    assert main(["--file", str(wakeup_wave), "wakeup", "--expect", "0.9", "--decisions"]) == 1
+
+
 def figures(text):
     return dict(line.split(" = ") for line in text.splitlines())
 

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from shelter.decode import main
-from shelter.stages import (FIT_START, e1_cancellation, fit_stage2, stage_figures,
-                            wrong_decisions)
+from shelter.stages import (FIT_START, decision_figures, e1_cancellation, fit_stage2,
+                            stage_figures, wrong_decisions)
 from shelter.wave import WaveError, read_wave
 from synthetic import PC_RISE, PERIOD, build, falling, rising, step_points, write
 
@@ -220,6 +220,16 @@ def test_last_decision_is_read_at_the_end_of_its_p2(tmp_path):
     assert figures["decisions_changed_held"] == 1
 
 
+def test_decision_counts_alone_match_the_stage_figures(tmp_path):
+    x1, _, _, _ = integrators()
+    path = stage_wave(tmp_path, flips1=[(clock_with_margin(x1), "swap")],
+                      flips2=[(100, "p1e"), (180, "held")])
+    counts = {name: float(value) for name, value in decision_figures(read_wave(path)).items()}
+    assert counts == {"decisions_against_x": 1, "decisions_changed_held": 2}
+    figures = figures_of(path)
+    assert {name: figures[name] for name in counts} == counts
+
+
 # GARBLED AND SHORT RECORDS
 
 @pytest.mark.parametrize("name", ["v(pc)", "v(p1e)", "v(p2)", "v(x2n)"])
@@ -228,6 +238,12 @@ def test_missing_column_fails(tmp_path, name):
     with pytest.raises(WaveError, match=name[2:-1]):
         stage_figures(read_wave(path))
     assert main(["--file", str(path), "dc", "--expect", "0.25", "--stages"]) == 1
+
+
+def test_wakeup_decisions_without_the_phases_fail(tmp_path):
+    path = stage_wave(tmp_path, drop="v(pc)")
+    with pytest.raises(WaveError, match="pc"):
+        decision_figures(read_wave(path))
 
 
 def test_missing_comparator_clock_pulse_fails(tmp_path):
