@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix. Figures
-come from the schematic.
+Each failure met while the first cut was built and the first integrator drawn, with its
+cause and the fix. Figures come from the schematic unless a note names the extraction.
 
 Bootstrapped switch
 -------------------
@@ -154,6 +154,14 @@ Whole modulator
   whole-circuit deck, which is what the combiner's XSPICE devices would set anyway,
   at 1.5 times the run time of trtol 3. The rows quantizer_against_x and
   quantizer_held count both kinds of loss at every corner.
+- **trtol 1 too slow on the extracted integrator.** With integ1 extracted, modulator_dc
+  at ss_cold at trtol 1 had not finished after 40 minutes, with KLU or without, and
+  wakeup at ff_hot had not finished after 75 minutes. Fix: trtol stays at 7, and
+  benches/step_control.inc puts a breakpoint every 0.5 ns for 20 ns after each rise of
+  clk, where pc can be high, so the step cannot grow past the latch's regeneration
+  there. With a breakpoint every 1 ns, ss_cold still made one stage-2 decision against
+  x2 = -6.3 mV; every 0.25 ns kept every decision at 1.6 times the points of 0.5 ns.
+  The whole-circuit decks also use KLU.
 - **Power-down current under Gear integration.** pc never fires in the powerdown
   bench, so both comparator SR latches keep the metastable point of the operating
   point (latq = latqb = 0.827 V at ff_hot) and the bench read 259 uA. Only the ringing
@@ -164,3 +172,31 @@ Whole modulator
   that moves the virtual grounds from their clamp at vcmi to the level that the
   OTA's offset sets, and the fit traded it against the x1 gain. Fix: the record
   starts one clock after release. The same samples then read 1.998 to 2.001.
+
+First integrator layout
+-----------------------
+
+These were met while layout/integ1.py was drawn. Figures come from the extraction.
+
+- **Common-mode settling of 149 us on the first extraction.** wakeup read wake_cm at
+  149 us against 5 us. Signal tracks in the CMFB channel ran beside the control node
+  and the refresh nodes, and a coupling that one side's control node has and its twin
+  lacks turns the differential output swing into a common-mode ripple. Fix: only bias
+  tracks run beside ctl and refr, and the CMFB capacitor channel is shielded.
+- **A port stub shorted to a neighbouring track.** A block's port stub crossed a
+  channel track of another net, and LVS found the two nets merged. Fix: every stub ends
+  on the lower edge of its channel, and the ports leave on met3.
+- **Floating sink sources.** The sources of the folding sinks were drawn without their
+  strap to vss, and LVS did not match. Fix: the shared source strips are strapped to
+  the vss track.
+- **Poly end caps too close (poly.2).** Gate end caps of neighbouring fingers sat
+  closer than the poly spacing rule allows. Fix: the end caps are spaced to the rule.
+- **Diffusion too far from a tap (LU.3).** Long device rows had diffusion farther
+  from the nearest well or substrate tap than the latch-up rule allows. Fix: tap
+  strips within the rule's distance along each row.
+- **Floating dummy capacitors.** The ring of dummy MIM units first had its plates
+  unconnected. Fix: each dummy's top plate goes down to its own bottom plate beside the
+  capm, and both sit on vss.
+- **via4 landing.** The via4 cuts from the met4 plate tracks to the met5 buses lacked
+  the enclosure that the rules ask of their landing. Fix: larger met4 and met5 landing
+  pads around each via4.

@@ -1,0 +1,83 @@
+Mismatch
+========
+
+The matching that the behavioural model will need is measured on short benches with the
+kit's mismatch models, one fixed seed a sample, at the typical corner. ``make mismatch``
+runs them through ``signoff sim sweeps/sweeps.toml ... --samples 30``. The figures below
+come from one such run of this revision, 30 samples each, and the nominal column from the
+same benches without mismatch (``signoff sim signoff/modulator.toml charge_ratio --corner tt
+--samples 0``). The first integrator is its
+extracted layout and every other block its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Nominal
+     - Range over 30 samples
+     - Sigma
+   * - Cs1/Ci1
+     - charge_ratio
+     - 0.24994
+     - 0.24981 to 0.25006
+     - 0.00005
+   * - Cs2/Cr2
+     - charge_ratio
+     - 1.9930
+     - 1.9866 to 1.9928
+     - 0.0016
+   * - Cd2/Cr2
+     - charge_ratio
+     - 0.49971
+     - 0.49837 to 0.50045
+     - 0.0005
+   * - 2 (Cs2/Cr2) (Cs1/Ci1)
+     - charge_ratio
+     - 0.99627
+     - 0.99319 to 0.99614
+     - 0.0007
+   * - OTA1 input offset
+     - ota_offset
+     - 0
+     - -3.9 mV to 4.8 mV
+     - 2.1 mV
+   * - OTA2 input offset
+     - ota_offset
+     - 0
+     - -17.1 mV to 12.0 mV
+     - 6.8 mV
+   * - Comparator input offset
+     - comparator_offset
+     - 0
+     - -25.1 mV to 18.4 mV
+     - 11.9 mV
+
+How each is measured:
+
+- charge_ratio runs both stages for 17 clocks after a six-clock reset at +0.6 FS and fits
+  the integrator steps to v1, v2 and x1 (shelter/ratios.py). The fit starts one clock after
+  reset release, because the first transfer also moves each virtual ground from its clamp
+  to the level that the OTA's offset sets. The ratios are those of the transfers that the
+  circuit really makes, so they include switch charge and incomplete settling as well as
+  the capacitors.
+- ota_offset holds each OTA in unity differential feedback at DC, its control node
+  following the output common mode, and reads the differential output.
+- comparator_offset bisects the input over 16 single decisions from the precharged state.
+
+What it costs
+-------------
+
+The first stage's error leaks into the output by the error δ of the product from 1, at
+δ² · 5.2e-7 V² with first-order shaping. The worst sample (δ = 0.0068) leaks 2.4e-11 V²,
+1.7% of the 1.4e-9 V² in-band noise budget, so mismatch costs less than 0.1 dB of SNDR.
+Most of δ is the nominal 0.4% deficit of the transfer of x1 into Cs2, which is the same at
+every corner (0.9956 to 0.9967 at the crossings in doc/corners.rst); the spread over
+mismatch adds only 0.07% (sigma). The row e1_product_mismatch holds every one of 20 samples
+within 1% in CI.
+
+The OTA offsets shift the integrator outputs by a few mV and do not enter the decoded
+output beyond an input-referred DC offset of about the OTA1 offset (2.1 mV sigma, 0.2% FS
+against the 1 V full scale). The DC-error rows of the specification are judged without
+mismatch. The comparator offsets only move each integrator's output range by up to 25 mV,
+which both loops absorb.

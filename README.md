@@ -116,17 +116,25 @@ build/venv with numpy and pytest, made from /usr/bin/python3 (`SYSTEM_PYTHON=` n
 another). `make typical` runs the modulator_dc testbench at the typical corner and prints
 the decoded output and its error. The bench's own decode takes its input from the
 bench's vin_fs, so `VIN=-0.5` is judged against -0.5. The target fails if the decode or
-any row of the bench misses, which quantizer_decisions still does at tt (it is listed in
-signoff/pending). `make test` runs pytest and each sign-off on its own, and it fails if
-any of them fails.
+any row of the bench misses. `make test` runs pytest and each sign-off on its own, and it
+fails if any of them fails.
 
 CI runs .ci/run. It installs make, patch and Python with its venv module from apt, checks
 the tools below, exports PDK_ROOT and FLOW_HOME, and then runs `make test`. It prints
 signoff/pending however the run ends.
 
-`make logic` runs the combiner's self-checking bench and the OpenROAD flow. `make corners`,
-`make mismatch`, `make layout` and `make model-sndr` are not built yet and stop with an
-error.
+Other targets, outside CI:
+
+```
+make logic        # the combiner's self-checking bench and its OpenROAD flow
+make layout       # draw integ1, run signoff run signoff/integ1.toml, render doc/integ1_layout.png
+make corners      # short benches at the seven crossings, modulator_dc at ss_cold at 0 and -0.25 FS
+make mismatch     # fixed-seed mismatch sweeps of the offsets and coefficient ratios, 30 samples
+```
+
+`make corners` and `make mismatch` take JOBS (default 4) as the number of cores, and their
+results are recorded in doc/corners.rst and doc/mismatch.rst. `make model-sndr` is not
+built yet and stops with an error.
 
 The project needs these tools on the machine:
 
