@@ -117,12 +117,16 @@ ss_cold run node by node, and ran the product code on made-up records.
        trapezoidal time step with pc high and its inputs still (57 decisions in 192
        clocks).
      - blocking the quantizer row
-     - ``set xtrtol=1`` in every whole-circuit deck (trtol 1 in charge_ratio). The
-       decision count is split into decisions against x and decisions changed while
-       held, read after pc falls and again at the fall of clk, of p1e and of p2.
-       comparator_tran is also clocked by clkgen's pc pulse.
-     - Rows quantizer_against_x and quantizer_held (0 at the four corners) on
-       modulator_dc, comparator_decisions on comparator_tran, tests in
+     - Every whole-circuit deck and charge_ratio include benches/step_control.inc, a
+       breakpoint every 0.5 ns for 20 ns after each rise of clk, where pc can be high,
+       with trtol 7 and KLU. trtol 1 also kept every decision but did not finish within
+       40 minutes on the extracted integrator. The decision count is split into
+       decisions against x and decisions changed while held, read after pc falls and
+       again at the fall of clk, of p1e and of p2. comparator_tran is also clocked by
+       clkgen's pc pulse.
+     - Rows quantizer_against_x and quantizer_held on modulator_dc, and
+       wake_quantizer_against_x and wake_quantizer_held on wakeup, 0 at the four
+       corners; comparator_decisions on comparator_tran; tests in
        tests/test_stages.py.
    * - Q2
      - The first stage's error cancels only when 2 (Cs2/Cr2) (Cs1/Ci1) = 1, but the row

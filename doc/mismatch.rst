@@ -6,8 +6,11 @@ kit's mismatch models, one fixed seed a sample, at the typical corner. ``make mi
 runs them through ``signoff sim sweeps/sweeps.toml ... --samples 30``. The figures below
 come from one such run of this revision, 30 samples each, and the nominal column from the
 same benches without mismatch (``signoff sim signoff/modulator.toml charge_ratio --corner tt
---samples 0``). The first integrator is its
-extracted layout and every other block its schematic.
+--samples 0``). The first integrator is its extracted layout and every other block its
+schematic. The charge_ratio runs were made at trtol 1, before that deck took the step control
+of the whole-circuit decks (benches/step_control.inc at trtol 7). Its nominal run with the
+step control reads 0.24995, 1.9926, 0.4995 and 0.99611, within 0.04% of the column below;
+the 30 samples were not run again with it.
 
 .. list-table::
    :header-rows: 1
