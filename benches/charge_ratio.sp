@@ -49,7 +49,9 @@ CWX1N x1n 0 25f
 .control
 set num_threads=1
 save v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)
-tran 1n 9.5u
+* ngspice caps the time step at the print step. A 5 ns print step, as in the whole-circuit
+* decks, gives the four ratios within 0.01% of a 1 ns one in a third of the run time.
+tran 5n 9.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)

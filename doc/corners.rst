@@ -134,5 +134,37 @@ Other figures at the crossings:
   (ss_cold_high_supply), so the e1-cancellation error is the same 0.4% at every crossing.
 - The power-down current is at most 26 nA, at the high temperature with the fast process.
 
+The whole modulator at ss_cold, from ``signoff sim sweeps/sweeps.toml modulator_dc --corner
+ss_cold --at vin_fs=0,-0.25 --samples 0``, the second part of ``make corners``, run on its
+own at this revision with the extracted first integrator:
+
+.. list-table:: modulator_dc at ss_cold
+   :header-rows: 1
+
+   * - Input
+     - Decoded
+     - Error
+     - Decisions lost (against x, held)
+     - e1 cancellation
+     - Cs2/Cr2 path
+     - Power
+   * - 0 FS
+     - -0.00043 FS
+     - 0.043% FS
+     - 0, 0
+     - 1.0009
+     - 1.9991
+     - 0.365 mW
+   * - -0.25 FS
+     - -0.25043 FS
+     - 0.043% FS
+     - 0, 0
+     - 0.99578
+     - 1.9908
+     - 0.365 mW
+
+Every modulator_dc row is met at both inputs. Each run took about 890 s of wall time, two at
+a time at the lowest priority beside a clean-clone CI run.
+
 The only row missed is bootstrap_stress, whose limit equals the supply at the 1.98 V
 crossings. It stays in signoff/pending with its attempts in doc/failures.rst.

@@ -27,8 +27,9 @@ it. Where the covering run is later work, it says so.
      - switch_sweep rows at the four corners. Run once outside CI at ff, 1.62 V, 125 C:
        0.66 kohm bootstrapped, 378 ohm reference, 471 ohm virtual ground. The bootstrap
        terminal check reads 1.987 V at ff_hot against 1.98 V and is listed unmet.
-       modulator_dc at ss_cold runs at +0.25 FS in CI. At 0 FS it decoded exactly 0 with
-       an earlier comparator clock. The -0.25 FS run is not done yet.
+       modulator_dc at ss_cold runs at +0.25 FS in CI; ``make corners`` runs it at 0 FS
+       and -0.25 FS on the extracted integ1, decoding -0.00043 FS and -0.25043 FS (0.043%
+       FS) with no decision lost.
    * - R2
      - The first integrator could not settle to 0.05% in 100 ns at ss with capacitors
        high: a 25 kohm reference switch, 0.7 pF of counted load and no wrong-way kick.
