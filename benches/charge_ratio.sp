@@ -50,7 +50,8 @@ CWX1N x1n 0 25f
 set num_threads=1
 save v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)
 * ngspice caps the time step at the print step. A 5 ns print step, as in the whole-circuit
-* decks, gives the four ratios within 0.01% of a 1 ns one in a third of the run time.
+* decks, takes a third of the run time of a 1 ns one. At tt the product moves by 0.01%; at the
+* crossings 0.5 ns, 1 ns and 5 ns scatter it by up to 0.15% with no trend toward the short step.
 tran 5n 9.5u
 set wr_singlescale
 set wr_vecnames

@@ -57,8 +57,10 @@ for beside the +0.25 FS of CI.
 Results
 -------
 
-The figures come from one ``make corners JOBS=4`` of this revision. The first integrator is
-its extracted layout, every other block its schematic.
+The short-bench figures come from one run of the first part of ``make corners`` (three jobs),
+made before the charge-ratio deck took its 5 ns print step; charge_ratio was then run again
+at the crossings with that step, and its figures below are from that run. The first
+integrator is its extracted layout, every other block its schematic.
 
 .. list-table:: Rows at the crossings
    :header-rows: 1
@@ -130,8 +132,11 @@ Other figures at the crossings:
 - The comparator decides 1 mV within 1.38 ns at ss_cold_low_rc on a square clock and
   within 1.27 ns on the pc pulse, which is 8.1 ns wide there. Its kickback is at most
   4.6 mV.
-- The fitted product 2 (Cs2/Cr2) (Cs1/Ci1) lies between 0.9956 (ff_cold) and 0.9967
-  (ss_cold_high_supply), so the e1-cancellation error is the same 0.4% at every crossing.
+- The fitted product 2 (Cs2/Cr2) (Cs1/Ci1) lies between 0.9948 (ff_hot_low_supply) and
+  0.9967 (ff_hot_high_rc), against 0.9960 at tt, so the e1-cancellation error is 0.3% to
+  0.5% at every crossing. The same decks at a 0.5 ns and a 1 ns print step scatter the
+  product by up to 0.15% at ss_cold_low_rc and ff_hot_low_supply, with no trend toward the
+  short step, so differences below that are the integration's, not the circuit's.
 - The power-down current is at most 26 nA, at the high temperature with the fast process.
 
 The whole modulator at ss_cold, from ``signoff sim sweeps/sweeps.toml modulator_dc --corner

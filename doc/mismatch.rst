@@ -3,14 +3,13 @@ Mismatch
 
 The matching that the behavioural model will need is measured on short benches with the
 kit's mismatch models, one fixed seed a sample, at the typical corner. ``make mismatch``
-runs them through ``signoff sim sweeps/sweeps.toml ... --samples 30``. The figures below
-come from one such run of this revision, 30 samples each, and the nominal column from the
-same benches without mismatch (``signoff sim signoff/modulator.toml charge_ratio --corner tt
---samples 0``). The first integrator is its extracted layout and every other block its
-schematic. The charge_ratio runs were made at trtol 1, before that deck took the step control
-of the whole-circuit decks (benches/step_control.inc at trtol 7). Its nominal run with the
-step control reads 0.24995, 1.9926, 0.4995 and 0.99611, within 0.04% of the column below;
-the 30 samples were not run again with it.
+runs them through ``signoff sim sweeps/sweeps.toml ... --samples 30``. The offset figures
+below come from one such run of 30 samples, made before the charge-ratio deck changed; their
+decks have not changed since. The charge-ratio figures come from ``signoff sim
+sweeps/sweeps.toml charge_ratio --corner tt --samples 30`` on this revision, with the step
+control of the whole-circuit decks (benches/step_control.inc at trtol 7) and a 5 ns print
+step, and the nominal column from the same deck without mismatch (``--samples 0``). The
+first integrator is its extracted layout and every other block its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,24 +21,24 @@ the 30 samples were not run again with it.
      - Sigma
    * - Cs1/Ci1
      - charge_ratio
-     - 0.24994
-     - 0.24981 to 0.25006
+     - 0.24995
+     - 0.24982 to 0.25008
      - 0.00005
    * - Cs2/Cr2
      - charge_ratio
-     - 1.9930
-     - 1.9866 to 1.9928
-     - 0.0016
+     - 1.9925
+     - 1.9858 to 1.9939
+     - 0.0020
    * - Cd2/Cr2
      - charge_ratio
-     - 0.49971
-     - 0.49837 to 0.50045
+     - 0.49938
+     - 0.49810 to 0.50037
      - 0.0005
    * - 2 (Cs2/Cr2) (Cs1/Ci1)
      - charge_ratio
-     - 0.99627
-     - 0.99319 to 0.99614
-     - 0.0007
+     - 0.99603
+     - 0.99288 to 0.99672
+     - 0.0009
    * - OTA1 input offset
      - ota_offset
      - 0
@@ -72,12 +71,13 @@ What it costs
 -------------
 
 The first stage's error leaks into the output by the error δ of the product from 1, at
-δ² · 5.2e-7 V² with first-order shaping. The worst sample (δ = 0.0068) leaks 2.4e-11 V²,
-1.7% of the 1.4e-9 V² in-band noise budget, so mismatch costs less than 0.1 dB of SNDR.
-Most of δ is the nominal 0.4% deficit of the transfer of x1 into Cs2, which is the same at
-every corner (0.9956 to 0.9967 at the crossings in doc/corners.rst); the spread over
-mismatch adds only 0.07% (sigma). The row e1_product_mismatch holds every one of 20 samples
-within 1% in CI.
+δ² · 5.2e-7 V² with first-order shaping. The worst sample (δ = 0.0071) leaks 2.6e-11 V²,
+1.9% of the 1.4e-9 V² in-band noise budget, so mismatch costs less than 0.1 dB of SNDR.
+Most of δ is the nominal 0.4% deficit of the transfer of x1 into Cs2, which stays within
+0.3% to 0.5% at the crossings in doc/corners.rst; the spread over mismatch adds 0.09%
+(sigma). Part of that sigma may be the integration's own scatter, which reached 0.15%
+between print steps at two crossings (doc/corners.rst). The row e1_product_mismatch holds every one of 20 samples within 1% in
+CI.
 
 The OTA offsets shift the integrator outputs by a few mV and do not enter the decoded
 output beyond an input-referred DC offset of about the OTA1 offset (2.1 mV sigma, 0.2% FS
