@@ -161,7 +161,8 @@ ss_cold run node by node, and ran the product code on made-up records.
      - A pd fall is required, each phase level must lie within 25 mV of vcm and the two
        phases within 10 mV of each other. wakeup starts from the power-down levels
        (outputs at vdd and vdd - 1 V, virtual grounds at 0 V).
-     - Row wake_cm on wakeup, tests in tests/test_settling.py.
+     - Row wake_cm on wakeup, 4.59 us to 4.98 us at the four corners against 5 us, tests in
+       tests/test_settling.py.
    * - Q7
      - Five mutations of the product code survived the tests.
      - minor

@@ -24,27 +24,30 @@ average of 192 samples of y after the 64 wake clocks.
 ## Results
 
 The figures below come from one `signoff run signoff/modulator.toml` in a clean clone
-(the .ci/run check of this revision) at the four corners of the specification: tt (1.8 V,
+(the .ci/run check of commit ab74fca; the commit after it changes only documents and
+the wording of signoff/pending) at the four corners of the specification: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 125 °C), the
 slow corners with resistors and capacitors high and ff_hot with them low. Worst is the
-worst corner's figure. Transistor rows are simulated on the schematic with estimated wire
-loads; no layout is extracted yet. Two rows are missed and listed in signoff/pending, and
-the model rows are not built yet.
+worst corner's figure. Every bench that holds the first integrator (integ1_step,
+modulator_dc, wakeup, powerdown and charge_ratio) simulates its extracted layout,
+capacitance only, with the other blocks on their schematics with estimated wire loads;
+the Source column says which. One row is missed and listed in signoff/pending, and the
+model rows are not built yet.
 
 | Row | Limit | Worst | Unit | At | Source | Status |
 |---|---|---|---|---|---|---|
-| First-integrator settling to 0.05% after a 0.5 V differential step | at most 100 | 70.196 | ns | ss_hot | schematic | met |
+| First-integrator settling to 0.05% after a 0.5 V differential step | at most 100 | 75.411 | ns | ss_hot | integ1 extracted, rest schematic | met |
 | OTA1 DC gain | at least 60 | 67.434 | dB | ss_cold | schematic | met |
-| OTA1 differential loop phase margin in the integrating phase | at least 60 | 78.511 | deg | ff_hot | schematic | met |
-| OTA1 common-mode loop phase margin | at least 45 | 85.488 | deg | ff_hot | schematic | met |
+| OTA1 differential loop phase margin in the integrating phase | at least 60 | 77.892 | deg | ff_hot | schematic | met |
+| OTA1 common-mode loop phase margin | at least 45 | 85.201 | deg | ff_hot | schematic | met |
 | OTA2 differential loop phase margin in the integrating phase | at least 60 | 79.335 | deg | ss_cold | schematic | met |
 | OTA2 common-mode loop phase margin | at least 45 | 78.889 | deg | ss_hot | schematic | met |
-| Decoded +0.25 FS DC error at the typical corner | at most 1 | 0.0215 | %FS | tt | schematic | met |
-| Decoded +0.25 FS DC error before trim, without mismatch | at most 1 | 0.0215 | %FS | tt | schematic | met |
-| OTA output common modes within 5 mV after enable | at most 5 | 4.198 | us | ff_hot | schematic | met |
-| Decoded output 64 clocks after enable against its settled value | at most 1 | 0.043 | %FS | tt | schematic | met |
-| Power-down supply current, bench bias and combiner excluded | at most 5 | 0.025738 | uA | ff_hot | schematic | met |
-| Active analog power | at most 0.8 | 0.41199 | mW | tt | schematic | met |
+| Decoded +0.25 FS DC error at the typical corner | at most 1 | 0 | %FS | tt | integ1 extracted, rest schematic | met |
+| Decoded +0.25 FS DC error before trim, without mismatch | at most 1 | 0 | %FS | tt | integ1 extracted, rest schematic | met |
+| OTA output common modes within 5 mV after enable | at most 5 | 4.979 | us | tt | integ1 extracted, rest schematic | met |
+| Decoded output 64 clocks after enable against its settled value | at most 1 | 0.0824 | %FS | ss_hot | integ1 extracted, rest schematic | met |
+| Power-down supply current, bench bias and combiner excluded | at most 5 | 0.026076 | uA | ff_hot | integ1 extracted, rest schematic | met |
+| Active analog power | at most 0.8 | 0.42011 | mW | tt | integ1 extracted, rest schematic | met |
 | Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner | at least 72 |  | dB |  | not built | not measured |
 | SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 |  | dB |  | not built | not measured (stretch) |
 | Decoded DC output of the model against the transistor circuit at +0.25 FS | at most 0.5 |  | %FS |  | not built | not measured |
@@ -62,29 +65,35 @@ the model rows are not built yet.
 | p1e and p2e fall ahead of p1 and p2 | at least 1 | 1.9253 | ns | ff_hot | schematic | met |
 | Comparator clock pulse in the gap before p1, longer than the 0.6 ns to 1.4 ns decision at 1 mV | at least 2 | 4.3739 | ns | ff_hot | schematic | met |
 | Every phase held low in power-down with the clock running (1 = held) | at least 1 | 1 |  | tt | schematic | met |
-| Wrong comparator decisions over inputs from 1 mV to 0.6 V of both signs | at most 0 | 0 |  | tt | schematic | met |
-| Fitted stage-2 x1 gain over the v2 feedback gain, the digital factor 2 within 1% | at least 1.98, at most 2.02 | 1.9995 |  | tt | schematic | met |
-| Decisions against the sign of an integrator output 5 mV or more from zero, clocks 64 to 255 | at most 0 | 57 |  | ss_cold | schematic | missed |
-| Fitted stage-2 v1 feedback over v2 feedback, nominally Cd2/Cr2 = 1/2 | at least 0.45, at most 0.55 | 0.49996 |  | tt | schematic | met |
-| Both differential integrator outputs just before reset is released, from the full-scale state | at most 10 | 0.0034701 | mV | ss_cold | schematic | met |
-
+| Wrong comparator decisions over inputs from 1 mV to 0.6 V of both signs, clocked by a square wave and by the pc pulse of clkgen | at most 0 | 0 |  | tt | schematic | met |
+| Fitted stage-2 x1 gain over the v2 feedback gain, the digital factor 2 within 1% | at least 1.98, at most 2.02 | 1.9885 |  | ff_hot | integ1 extracted, rest schematic | met |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, clocks 64 to 255 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2 (combiner, Cd2, stage-1 DAC), clocks 64 to 255 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
+| Fitted 2 (Cs2/Cr2) (Cs1/Ci1), the analog factor that cancels the stage-1 error in the combiner, within 1% of 1 | at least 0.99, at most 1.01 | 0.99516 |  | ff_hot | integ1 extracted, rest schematic | met |
+| Fitted stage-2 v1 feedback over v2 feedback, nominally Cd2/Cr2 = 1/2 | at least 0.45, at most 0.55 | 0.49895 |  | ff_hot | integ1 extracted, rest schematic | met |
+| Both differential integrator outputs just before reset is released, from the full-scale state | at most 10 | 0.50804 | mV | ss_hot | integ1 extracted, rest schematic | met |
+| Decode of clocks 256 to 383 after enable against the +0.9 FS input | at most 1 | 0.0481 | %FS | tt | integ1 extracted, rest schematic | met |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, wake-up clocks 64 to 382 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, wake-up clocks 64 to 382 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
+| 2 (Cs2/Cr2) (Cs1/Ci1) over 20 mismatch samples, so the first-stage error cancels within 1% | at least 0.99, at most 1.01 | 0.99288 |  | tt sample 12 | integ1 extracted, rest schematic | met |
 
 ### Drawn first integrator
 
-`signoff run signoff/integ1.toml` on this revision ends in SIGNOFF PASS. It simulates
-integ1_step on the extracted layout (capacitance only) with the blocks that stay schematic
-around it.
+`signoff run signoff/integ1.toml` in the same clean clone ends in SIGNOFF PASS. It
+simulates integ1_step on the extracted layout (capacitance only) with the blocks that stay
+schematic around it.
 
 | Item | tt | ss_hot | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| First-integrator settling to 0.05% after a 0.5 V differential step (ns) | 57.0 | 77.0 | 65.0 | 55.3 | at most 100 | extracted layout |
+| First-integrator settling to 0.05% after a 0.5 V differential step (ns) | 56.4 | 75.4 | 64.7 | 54.3 | at most 100 | extracted layout |
 
 DRC finds no error in the kit's KLayout deck or Magic's full rules, LVS matches, the
 bounding box is 71,720 um² and the extraction holds 2,749 fF of wiring capacitance. The
 planted fault (a Cs1 unit on the wrong top-plate track) fails lvs. Every bench of
-signoff/modulator.toml that instantiates integ1 now simulates the same extraction. Of
-those, only integ1_step was run again (57.0 ns at tt, as above); the whole-circuit rows in
-the first table come from the schematic.
+signoff/modulator.toml that holds integ1 simulates the same extraction, so the
+whole-circuit rows of the first table are on the drawn first integrator.
+
+![integ1 layout](doc/integ1_layout.png)
 
 ## Ports
 
@@ -160,11 +169,16 @@ The project needs these tools on the machine:
 | tests/ | pytest tests of shelter/, and tests/faults/ with the planted faults |
 | layout/ | the klayout.db script that draws the first integrator, and its picture script |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the CPU record and the first integrator's layout |
+| doc/ | design review, design failures, the corner, mismatch and CPU records, and the first integrator's layout |
 
 ## Status
 
 This is a first cut on transistors. The first integrator is drawn and signed off on its
-extraction (doc/integ1_layout.rst). The figures of the table above were recorded on the
-schematic with estimated wire loads, before it was drawn. The behavioural model, the SNDR
-rows and the datasheet are not built yet; signoff/pending lists them with every unmet row.
+extraction (doc/integ1_layout.rst), and every whole-circuit row of the table above is
+simulated with it; the other blocks are schematics with estimated wire loads. The corner
+crossings and the mismatch sweeps are recorded in doc/corners.rst and doc/mismatch.rst,
+and the CPU cost of the sign-off in doc/cpu.rst. bootstrap_stress is missed by 7 mV at
+ff_hot and stays in signoff/pending with its attempts. The OTA output common modes settle
+within 5 mV 4.979 us after enable at tt, 21 ns inside their limit. The behavioural model,
+the SNDR rows and the datasheet are not built yet; signoff/pending lists them with every
+unmet row.
