@@ -7,10 +7,7 @@ modulator_dc: whole modulator on transistors, DC input, 256 clocks from wake-up
 
 .control
 set num_threads=1
-* trtol 7 in place of the 1 that the combiner's XSPICE devices would set, with the time step
-* held short by step_control.inc while pc is high. Without it, at trtol 3, the step grew to about
-* 1 ns with pc high and regenerated StrongARM latches swapped their outputs in the next step (53
-* decisions in 192 clocks at ss_cold). trtol 1 kept them too but did not finish in 40 minutes.
+* trtol 7 in place of the 1 that the combiner's XSPICE devices would set (step_control.inc).
 set xtrtol=7
 save v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(v1) v(v2) i(VDD)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pc) v(xdut.p1e) v(xdut.p2)

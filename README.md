@@ -24,7 +24,7 @@ average of 192 samples of y after the 64 wake clocks.
 ## Results
 
 The figures below come from one `signoff run signoff/modulator.toml` in a clean clone
-(the .ci/run check of commit ab74fca; the commit after it changes only documents and
+(the .ci/run check of commit ab74fca; later commits change only comments, documents and
 the wording of signoff/pending) at the four corners of the specification: tt (1.8 V,
 27 °C), ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 125 °C), the
 slow corners with resistors and capacitors high and ff_hot with them low. Worst is the
