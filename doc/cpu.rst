@@ -89,7 +89,9 @@ Whole check
 The whole .ci/run took 26.6 minutes of wall time, within the 30 minutes aimed at for CI on 8
 cores. apt, the Python environment, the tests, the drawing of integ1 and
 ``signoff run signoff/integ1.toml`` (DRC, LVS, extraction and integ1_step at four corners)
-took 2.5 minutes, and ``signoff run signoff/modulator.toml`` 24.2 minutes. The modulator's
+took 2.5 minutes, and ``signoff run signoff/modulator.toml`` 24.2 minutes. A clean-clone
+run of the next commit, which changed only comments, took 24.1 minutes and gave the same
+figures. The modulator's
 runs add up to about 185 CPU minutes, 23 minutes on 8 cores, so the check is bound by the
 sum of CPU time, not by its longest run (wakeup at ss_cold, 20 minutes). A 2-core machine
 would need about four times the wall time.
