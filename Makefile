@@ -63,8 +63,12 @@ layout: all
 	$(LAYOUT_PYTHON) layout/integ1_png.py
 
 # LOGIC
-logic: combiner-tb
-	flow/combiner_flow.sh
+# The flow runs even when the bench fails, and the target fails if either does.
+logic: all
+	@status=0; \
+	$(MAKE) --no-print-directory combiner-check || status=1; \
+	$(MAKE) --no-print-directory combiner-flow-check || status=1; \
+	exit $$status
 
 # CROSSINGS AND MISMATCH
 # Each block's short bench at the crossings of the specification's ranges, then the whole

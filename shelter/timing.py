@@ -1,37 +1,51 @@
+import math
 import re
 import sys
 from pathlib import Path
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+TROUBLE = re.compile(r"\berror\b|cannot", re.IGNORECASE)
 
 
 class TimingError(ValueError):
     """An OpenROAD log without a readable worst slack."""
 
 
+def read_slacks(path):
+    """Worst setup and hold slack in one OpenROAD log, in ns."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TimingError(f"{path}: cannot read ({error})") from None
+
+    found = {}
+    for number, line in enumerate(lines, 1):
+        # OpenROAD can still report a slack after an error, so any error fails the log.
+        if TROUBLE.search(line):
+            raise TimingError(f"{path}:{number}: {line.strip()}")
+        match = SLACK.match(line.strip())
+        if not match:
+            continue
+        try:
+            slack = float(match[2])
+        except ValueError:
+            raise TimingError(f"{path}: slack {match[2]!r} is not a number") from None
+        # INF is reported when no path is constrained, as when the SDC was not read.
+        if not math.isfinite(slack):
+            raise TimingError(f"{path}: worst slack {match[1]} is {match[2]}, so no path was timed")
+        found[match[1]] = slack
+
+    if set(found) != {"max", "min"}:
+        raise TimingError(f"{path}: no worst setup and hold slack")
+    return found["max"], found["min"]
+
+
 def worst_slacks(paths):
     """Worst setup and hold slack over the logs of every corner, in ns."""
     if not paths:
         raise TimingError("no timing log given")
-    setup, hold = [], []
-    for path in map(Path, paths):
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise TimingError(f"{path}: cannot read ({error})") from None
-        found = {}
-        for line in lines:
-            match = SLACK.match(line.strip())
-            if match:
-                try:
-                    found[match[1]] = float(match[2])
-                except ValueError:
-                    raise TimingError(f"{path}: slack {match[2]!r} is not a number") from None
-        if set(found) != {"max", "min"}:
-            raise TimingError(f"{path}: no worst setup and hold slack")
-        setup.append(found["max"])
-        hold.append(found["min"])
-    return min(setup), min(hold)
+    slacks = [read_slacks(Path(path)) for path in paths]
+    return min(setup for setup, _ in slacks), min(hold for _, hold in slacks)
 
 
 def main(arguments=None):
