@@ -182,3 +182,35 @@ ss_cold run node by node, and ran the product code on made-up records.
      - The wake clocks count from the fall of pd, and the bench's decode takes its input
        from vin_fs.
      - ``make typical VIN=-0.5``.
+   * - L1
+     - combiner_tb covered reset with one random draw, and its reset in mid-run was its
+       last event, with no clock after it. With primed left out of the reset branch of
+       the combiner the bench still passed, because the committed seed draws v1 = 1 and
+       v2 = 0 at the first clock, where the faulty RTL gives the right y.
+     - minor
+     - The bench now resets in mid-run twice for each (v1, v2) pair, once with the pair
+       already on the inputs and once with both inputs flipped and reset held over two
+       clocks. Each reset is followed by three clocks with the pair held and four that
+       change one input at a time, checked against y = v1[n-1] + 2 (v2[n] - v2[n-1])
+       with the first edge after reset using the new samples. The random run of 4000
+       clocks is kept. The planted fault tests/faults/combiner_primed_not_reset.patch
+       leaves primed set over reset.
+     - Rows combiner_bench and combiner_reset, and ``make logic``. With the fault the
+       new bench reports 6 failures, after both resets of the pairs (0, 0), (0, 1) and
+       (1, 0). Pair (1, 1) equals the reset values and cannot show it. The old bench
+       reported 0 failures with the same fault. The fault must fail combiner_bench.
+   * - L2
+     - The flow fed its timing script to OpenROAD on standard input, where an error does
+       not stop it. With the SDC unreadable the log read INF slack and shelter.timing
+       printed an infinite setup slack with exit status 0. With the SPEF missing the
+       slack was timed without parasitics.
+     - blocking the timing rows
+     - The timing script is flow/timing.tcl, run as a file with ``openroad -no_init
+       -exit``, which stops with exit status 1 at the first error. shelter.timing fails
+       a log with a line that reports an error or contains "cannot", and a slack that is
+       not finite. The flow script exits 1 and says why when the route log or its
+       violation count is missing.
+     - tests/test_timing.py. The timing script exits 1 with no SDC, with the SDC path a
+       directory and with no SPEF. ``make logic`` and combiner_flow: 182.768 ns setup
+       slack (ss_100C_1v60), 0.1065 ns hold slack (ff_n40C_1v95) and 0 route
+       violations, from the routed layout with its extracted SPEF.
