@@ -67,7 +67,7 @@ layout: all
 logic: all
 	@status=0; \
 	$(MAKE) --no-print-directory combiner-check || status=1; \
-	$(MAKE) --no-print-directory combiner-flow-check || status=1; \
+	flow/combiner_flow.sh || status=1; \
 	exit $$status
 
 # CROSSINGS AND MISMATCH

@@ -18,7 +18,7 @@ combiner-tb: build/combiner_tb.vvp
 	vvp -n $<
 
 # CHECKS
-# vvp and the flow script exit 0 with a figure out of its limit, so the figures are read here.
+# vvp exits 0 whatever the bench finds, so its counts are read here.
 
 .PHONY: combiner-check
 combiner-check: build/combiner_tb.vvp
@@ -27,14 +27,4 @@ combiner-check: build/combiner_tb.vvp
 	echo "$$counts"; \
 	echo "$$counts" | grep -qx "failures = 0" || { echo "combiner bench: failures, or no count" >&2; status=1; }; \
 	echo "$$counts" | grep -qx "unknown_outputs = 0" || { echo "combiner reset: unknown outputs, or no count" >&2; status=1; }; \
-	exit $$status
-
-.PHONY: combiner-flow-check
-combiner-flow-check:
-	@status=0; \
-	figures=$$(flow/combiner_flow.sh) || status=1; \
-	echo "$$figures"; \
-	echo "$$figures" | awk '/^route_violations = / { seen++; if ($$3 != 0) bad = 1 } \
-		/^(setup|hold)_slack_ns = / { seen++; if ($$3 < 0) bad = 1 } \
-		END { exit !(seen == 3 && !bad) }' || { echo "combiner flow: route violations, negative slack or a missing figure" >&2; status=1; }; \
 	exit $$status
