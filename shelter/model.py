@@ -1,0 +1,411 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .clock import read_codes
+from .decode import decode
+from .ratios import sequence_samples
+from .spectrum import sndr_db
+from .stages import fit_stage1, fit_stage2
+from .wave import WaveError, read_wave
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCE = ROOT / "model" / "modulator.sv"
+
+BOLTZMANN = 1.380649e-23
+FULL_SCALE_V = 1.0          # vrefp - vrefn, differential
+P2_NS = 190.0               # half a clock less the non-overlap gaps
+RECORD_CLOCKS = 65536
+SINE_CYCLES = 67            # 2.62 kHz, so the second and third harmonics fall in band
+SINE_DBFS = -6.0
+AGREEMENT_INPUT_FS = 0.25
+AGREEMENT_CLOCKS = 256
+
+# BLOCK DECKS
+# Each deck is run as a plain deck bench would be: the corner's header, the cells, then the body.
+BLOCK_DECKS = {
+    "ota_offset": ("benches/ota_offset.sp", ["ota1_offset_mv", "ota2_offset_mv"]),
+    "model_ota": ("benches/model_ota.sp",
+                  ["ota1_gain_db", "ota2_gain_db", "ota1_loop_mhz", "ota2_loop_mhz",
+                   "ota1_white_nv", "ota1_flicker_k"]),
+    "model_comparators": ("benches/model_comparators.sp",
+                          ["comparator1_offset_mv", "comparator2_offset_mv"]),
+    "model_capacitors": ("benches/model_capacitors.sp", ["cs1_pf", "cs2_pf"]),
+    "charge_ratio": ("benches/charge_ratio.sp", []),
+}
+TRANSISTOR_DECK = ("benches/modulator_dc.sp", [])
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(RuntimeError):
+    """A block simulation or a model run that failed or printed no figure."""
+
+
+# DECKS
+
+def compose(deck, header, netlist, root=ROOT):
+    """A deck with the corner's header and the cells ahead of its body.
+
+    Includes under $ROOT are read in, because ngspice does not expand $ROOT, and a
+    cell that the netlist defines is not read a second time from circuit/.
+    """
+    defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
+
+    def body(path):
+        lines = []
+        for line in Path(path).read_text().splitlines():
+            match = INCLUDE.match(line)
+            if match and "$ROOT" in match[1]:
+                included = Path(match[1].replace("$ROOT", str(root)))
+                if included.parent.name == "circuit" and included.stem.lower() in defined:
+                    continue
+                lines.extend(body(included))
+            else:
+                lines.append(line.replace("$ROOT", str(root)))
+        return lines
+
+    title, *rest = body(root / deck)
+    return "\n".join([title, f".include {header}", f".include {netlist}", *rest]) + "\n"
+
+
+def figures(text, source="log"):
+    """Every 'name = number' line of an ngspice log, the last one of a name winning."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
+def simulate(name, deck, needed, folder, header, netlist):
+    """Run one deck in folder/name and return its figures."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    work = Path(folder) / name
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "run.sp").write_text(compose(deck, header, netlist))
+    with open(work / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    text = (work / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if ERROR.match(line)]
+    if status or errors:
+        detail = errors[0].strip() if errors else f"exit status {status}"
+        raise BenchError(f"{name}: ngspice failed ({detail}), see {work / 'run.log'}")
+    found = figures(text)
+    missing = [figure for figure in needed if figure not in found]
+    if missing:
+        raise BenchError(f"{name}: no {', '.join(missing)} in {work / 'run.log'}")
+    bad = [figure for figure in needed if not math.isfinite(found[figure])]
+    if bad:
+        raise BenchError(f"{name}: {', '.join(bad)} is not finite")
+    return {figure: found[figure] for figure in needed}, work
+
+
+def coefficients(wave):
+    """Stage coefficients fitted over the charge-ratio record, the reference being 1 V."""
+    x1, x2, v1, v2 = sequence_samples(wave)
+    stage1 = -fit_stage1(x1, v1)
+    x1_gain, v1_gain, v2_gain = fit_stage2(x1, x2, v1, v2)
+    return {"fit_b1": stage1, "fit_a2": x1_gain, "fit_d2": -v1_gain, "fit_b2": -v2_gain}
+
+
+def measure_blocks(folder, header, netlist):
+    measured = {}
+    for name, (deck, needed) in BLOCK_DECKS.items():
+        found, work = simulate(name, deck, needed, folder, header, netlist)
+        measured.update(found)
+        if name == "charge_ratio":
+            measured.update(coefficients(read_wave(work / "wave.txt")))
+    return measured
+
+
+# PARAMETERS
+
+def closed_loop_transfer(gain, switched):
+    """Share of the charge that reaches Ci with an OTA of finite DC gain."""
+    return 1.0 / (1.0 + (1.0 + switched) / gain)
+
+
+def settling_error(loop_mhz, p2_ns=P2_NS):
+    """Linear settling left at the end of p2, one pole at the loop's crossover."""
+    return math.exp(-2 * math.pi * loop_mhz * 1e6 * p2_ns * 1e-9)
+
+
+def sampled_noise_v2(capacitance_pf, kelvin):
+    """Differential kT/C of one sampling capacitor a side, both phases: 4kT/C."""
+    return 4 * BOLTZMANN * kelvin / (capacitance_pf * 1e-12)
+
+
+def ota_noise_v2(white_nv, loop_mhz):
+    """White OTA input noise sampled at the end of p2, noise bandwidth pi/2 times the crossover."""
+    return (white_nv * 1e-9) ** 2 * math.pi / 2 * loop_mhz * 1e6
+
+
+def model_parameters(measured, celsius):
+    """Model inputs in full-scale units from the block figures.
+
+    The fitted coefficients already carry the OTA's finite-gain loss and any
+    incomplete settling, so both are divided out here and the model applies them.
+    """
+    kelvin = celsius + 273.15
+    gain1 = 10 ** (measured["ota1_gain_db"] / 20)
+    gain2 = 10 ** (measured["ota2_gain_db"] / 20)
+    settling1 = settling_error(measured["ota1_loop_mhz"])
+    settling2 = settling_error(measured["ota2_loop_mhz"])
+    stage1 = measured["fit_b1"]
+    stage2 = measured["fit_a2"] + measured["fit_d2"] + measured["fit_b2"]
+    loss1 = closed_loop_transfer(gain1, stage1) * (1 - settling1)
+    loss2 = closed_loop_transfer(gain2, stage2) * (1 - settling2)
+    white1 = (sampled_noise_v2(measured["cs1_pf"], kelvin)
+              + ota_noise_v2(measured["ota1_white_nv"], measured["ota1_loop_mhz"]))
+    return {
+        "a1": stage1 / loss1,
+        "b1": stage1 / loss1,
+        "gain1": gain1,
+        "settling1": settling1,
+        "offset1": measured["ota1_offset_mv"] * 1e-3 / FULL_SCALE_V,
+        "threshold1": measured["comparator1_offset_mv"] * 1e-3 / FULL_SCALE_V,
+        "noise1": math.sqrt(white1) / FULL_SCALE_V,
+        "flicker1": measured["ota1_flicker_k"] / FULL_SCALE_V ** 2,
+        "a2": measured["fit_a2"] / loss2,
+        "d2": measured["fit_d2"] / loss2,
+        "b2": measured["fit_b2"] / loss2,
+        "gain2": gain2,
+        "settling2": settling2,
+        "offset2": measured["ota2_offset_mv"] * 1e-3 / FULL_SCALE_V,
+        "threshold2": measured["comparator2_offset_mv"] * 1e-3 / FULL_SCALE_V,
+        "noise2": math.sqrt(sampled_noise_v2(measured["cs2_pf"], kelvin)) / FULL_SCALE_V,
+    }
+
+
+# MODEL
+
+def compile_model(folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog or vvp is not on PATH")
+    program = Path(folder) / "model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program),
+                             str(MODEL_SOURCE)], capture_output=True, text=True)
+    if result.returncode or result.stderr.strip():
+        raise BenchError(f"iverilog: {result.stderr.strip() or 'failed'}")
+    return program
+
+
+def run_model(program, record, parameters):
+    """Run the compiled model and return its record as a dict of columns."""
+    arguments = [f"+{name}={value:.10g}" if isinstance(value, float) else f"+{name}={value}"
+                 for name, value in parameters.items()]
+    result = subprocess.run(["vvp", "-n", str(program), f"+record={record}", *arguments],
+                            capture_output=True, text=True)
+    if result.returncode or "error" in result.stdout.lower():
+        raise BenchError(f"vvp: {(result.stdout + result.stderr).strip()[-400:]}")
+    return read_record(record)
+
+
+def read_record(path):
+    names = ["clock", "u", "x1", "x2", "v1", "v2", "y"]
+    try:
+        with open(path) as file:
+            header = file.readline().split()
+            if header != names:
+                raise BenchError(f"{path}: header {header}, expected {names}")
+            table = np.loadtxt(file, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    if table.shape[1] != len(names) or not len(table):
+        raise BenchError(f"{path}: {table.shape[1]} columns, expected {len(names)}")
+    return dict(zip(names, table.T))
+
+
+def sine_run(amplitude_dbfs=SINE_DBFS, clocks=RECORD_CLOCKS, cycles=SINE_CYCLES):
+    return {"clocks": clocks, "cycles": cycles, "amplitude": 10 ** (amplitude_dbfs / 20),
+            "level": 0.0}
+
+
+# BENCHES
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set; run through signoff") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+def write_parameters(path, parameters):
+    Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in parameters.items()))
+
+
+def read_parameters(path):
+    parameters = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error})") from None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"{path}:{number}: expected a name and a value")
+        try:
+            parameters[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+    return parameters
+
+
+def sndr_bench():
+    folder, header, netlist, celsius = environment()
+    measured = measure_blocks(folder, header, netlist)
+    parameters = model_parameters(measured, celsius)
+    write_parameters(Path(folder) / "parameters.txt", parameters)
+    program = compile_model(folder)
+    record = run_model(program, Path(folder) / "record.txt", {**parameters, **sine_run()})
+    print_figures(measured)
+    print_figures(parameters)
+    print_figures({"x1_peak": np.abs(record["x1"]).max(), "x2_peak": np.abs(record["x2"]).max()})
+    print(f"sndr_db = {sndr_db(record['y']):.2f}")
+
+
+def agreement_bench():
+    folder, header, netlist, celsius = environment()
+    measured = measure_blocks(folder, header, netlist)
+    parameters = model_parameters(measured, celsius)
+    write_parameters(Path(folder) / "parameters.txt", parameters)
+
+    deck, needed = TRANSISTOR_DECK
+    _, work = simulate("modulator_dc", deck, needed, folder, header, netlist)
+    circuit = decode(read_codes(read_wave(work / "wave.txt")))
+
+    program = compile_model(folder)
+    record = run_model(program, Path(folder) / "record.txt",
+                       {**parameters, "clocks": AGREEMENT_CLOCKS, "lead_clocks": 0,
+                        "amplitude": 0.0, "level": AGREEMENT_INPUT_FS})
+    model = decode(record["y"].astype(int))
+    print_figures(parameters)
+    print(f"circuit_fs = {circuit:.5f}")
+    print(f"model_fs = {model:.5f}")
+    print(f"diff_pct = {100 * abs(model - circuit):.4f}")
+
+
+# SCALING AND LEVELS
+# The histogram method: each integrator of the unscaled loop is scaled so that the largest |x|
+# of a 60% FS sine record (the 100% quantile of its histogram) reads 0.5, and each scale is
+# then rounded down to a power of two so that the swing stays within 0.5.
+UNSCALED = {"a1": 1.0, "b1": 1.0, "a2": 1.0, "d2": 1.0, "b2": 1.0, "factor": 1.0}
+CIRCUIT = {"a1": 0.25, "b1": 0.25, "a2": 0.5, "d2": 0.125, "b2": 0.25, "factor": 2.0}
+SCALING_AMPLITUDE = 0.6
+TARGET_SWING = 0.5
+LEVELS_DBFS = range(-90, 1, 5)
+
+
+def scaled(scale1, scale2):
+    """Coefficients with x1 and x2 multiplied by scale1 and scale2; decisions are unchanged."""
+    return {"a1": scale1, "b1": scale1, "a2": scale2 / scale1, "d2": scale2, "b2": scale2,
+            "factor": 1.0}
+
+
+def power_of_two_below(value):
+    return 2.0 ** math.floor(math.log2(value))
+
+
+def spread(coefficients):
+    """Largest over smallest capacitor of a stage: Ci over its least input capacitor."""
+    return max(1 / coefficients["a1"], 1 / min(coefficients["a2"], coefficients["d2"],
+                                                coefficients["b2"]))
+
+
+def histogram_lines(name, values, edges=np.linspace(-1.0, 1.0, 21)):
+    counts, _ = np.histogram(values, bins=edges)
+    lines = [f"{name} histogram, {len(values)} clocks, peak |{name}| = {np.abs(values).max():.4f}"]
+    for low, high, count in zip(edges[:-1], edges[1:], counts):
+        lines.append(f"  {low:+.1f} to {high:+.1f}  {count:6d}  {'#' * int(60 * count / counts.max())}")
+    return lines
+
+
+def study(parameters, folder):
+    """SNDR at -6 dBFS, SNDR against level and the histogram scaling, at one corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = compile_model(folder)
+
+    record = run_model(program, folder / "sine_-6dbfs.txt", {**parameters, **sine_run()})
+    print(f"sndr_db = {sndr_db(record['y']):.2f} at {SINE_DBFS:.0f} dBFS")
+
+    rows = ["level_dbfs sndr_db"]
+    for level in LEVELS_DBFS:
+        record = run_model(program, folder / "level.txt", {**parameters, **sine_run(level)})
+        try:
+            value = sndr_db(record["y"])
+        except ValueError:
+            value = float("nan")
+        rows.append(f"{level} {value:.2f}")
+        print(f"level {level:4d} dBFS  sndr {value:6.2f} dB")
+    (folder / "levels.txt").write_text("\n".join(rows) + "\n")
+
+    ideal = {"clocks": RECORD_CLOCKS, "cycles": SINE_CYCLES, "amplitude": SCALING_AMPLITUDE}
+    unscaled = run_model(program, folder / "scaling_unscaled.txt", {**UNSCALED, **ideal})
+    peak1, peak2 = np.abs(unscaled["x1"]).max(), np.abs(unscaled["x2"]).max()
+    exact = scaled(TARGET_SWING / peak1, TARGET_SWING / peak2)
+    result = scaled(power_of_two_below(TARGET_SWING / peak1),
+                    power_of_two_below(TARGET_SWING / peak2))
+    rounded = run_model(program, folder / "scaling_scaled.txt", {**result, **ideal})
+    circuit = run_model(program, folder / "scaling_circuit.txt", {**CIRCUIT, **ideal})
+
+    print(f"scaling at {SCALING_AMPLITUDE:.0%} FS, largest |x| (100% quantile) to {TARGET_SWING}")
+    for name, coefficients, run in [("unscaled", UNSCALED, unscaled), ("exact", exact, None),
+                                    ("rounded", result, rounded), ("circuit", CIRCUIT, circuit)]:
+        text = "  ".join(f"{key} {value:.4g}" for key, value in coefficients.items())
+        peaks = "" if run is None else (f"  peak x1 {np.abs(run['x1']).max():.3f}"
+                                         f"  x2 {np.abs(run['x2']).max():.3f}")
+        print(f"  {name:9s} {text}  spread {spread(coefficients):.3g}{peaks}")
+    for name, run in [("rounded", rounded), ("circuit", circuit)]:
+        for state in ("x1", "x2"):
+            print("\n".join(histogram_lines(f"{state}", run[state])).replace(
+                f"{state} histogram", f"{state} histogram ({name})", 1))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m shelter.model")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("sndr", help="the model bench, run by signoff")
+    commands.add_parser("agreement", help="the agreement bench, run by signoff")
+    report = commands.add_parser("study", help="levels and histogram scaling at one corner")
+    report.add_argument("--parameters", required=True, help="parameters.txt of a model bench run")
+    report.add_argument("--out", required=True, help="folder for the records")
+    options = parser.parse_args(arguments)
+    try:
+        if options.command == "study":
+            study(read_parameters(options.parameters), options.out)
+        else:
+            {"sndr": sndr_bench, "agreement": agreement_bench}[options.command]()
+    except (BenchError, WaveError, ValueError) as error:
+        print(f"shelter.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
