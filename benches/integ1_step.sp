@@ -66,6 +66,9 @@ option reltol=1e-4
 save v(clk) v(x1p) v(x1n) v(p2)
 tran 0.5n 5.8u
 let x1d = v(x1p) - v(x1n)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk) v(p2) x1d
 
 * STEP START AT THE FALLING CLOCK EDGE BEFORE THE LONG P2
 meas tran t_start when v(clk)=0.9 fall=10
