@@ -12,7 +12,7 @@ TYPICAL_RUN = build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/tt_vin_
 # The benches' post steps and the flow script call python3, so the environment's comes first.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all typical test pytest signoff corners mismatch layout gds model-sndr logic clean
+.PHONY: all typical test pytest signoff corners mismatch layout gds model-sndr logic plots clean
 
 all: build/combiner.vvp build/venv/installed build/gds/integ1.gds
 
@@ -85,6 +85,19 @@ corners: all
 
 mismatch: all
 	signoff sim $(SWEEPS) ota_offset comparator_offset charge_ratio --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch
+
+# DATASHEET PLOTS
+# matplotlib is installed for this target alone, so CI and the tests run without it.
+# PLOT_FLAGS passes other inputs to the script (python3 doc/plots.py --help).
+PLOT_PACKAGES = matplotlib==3.11.2
+PLOT_FLAGS ?=
+
+build/venv/plots-installed: build/venv/installed
+	build/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check $(PLOT_PACKAGES)
+	touch $@
+
+plots: all build/venv/plots-installed
+	$(PYTHON) doc/plots.py $(PLOT_FLAGS)
 
 # NOT BUILT YET
 model-sndr:
