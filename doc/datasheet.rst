@@ -1,0 +1,228 @@
+Shelter-sigma datasheet
+=======================
+
+Shelter-sigma is a fully differential MASH 1-1 switched-capacitor delta-sigma modulator in
+SKY130. It converts a ±1.0 V differential input at a 0.9 V common mode in a 10 kHz band at a
+2.56 MHz clock (OSR 128), from 1.62 V to 1.98 V and -40 °C to 125 °C. Each of its two stages
+is a first-order loop with a single-bit StrongARM quantizer, so each stage is stable for any
+in-range input and any starting state, and wake-up is a reset followed by a fixed 64 clocks.
+The coefficients are power-of-two capacitor ratios (Cs1/Ci1 = 1/4, Cs2/Ci2 = 1/2,
+Cd2/Ci2 = 1/8, Cr2/Ci2 = 1/4), and the digital combiner forms
+y[n] = v1[n-1] + 2 (v2[n] - v2[n-1]), in which the first stage's quantization error cancels.
+
+Ports
+-----
+
+The analog core is the subcircuit ``modulator`` (circuit/modulator.sp).
+
+=============  ==========  =================  =====================================================
+Port           Direction   Level              Function
+=============  ==========  =================  =====================================================
+vinp, vinn     input       0.4 V to 1.4 V     signal, ±1.0 V differential full scale at 0.9 V
+vrefp, vrefn   input       1.4 V, 0.4 V       reference, 1.0 V differential
+vcm            input       0.9 V              signal and OTA output common mode
+ibias          input       10 µA              bias current into a diode-connected NMOS
+clk            input       2.56 MHz, 50%      sampling (p1) while high, integrating (p2) while low
+pd             input       CMOS               power-down, active high
+rst            input       CMOS               integrator reset, active high
+v1, v2         output      CMOS               quantizer decisions of stages 1 and 2
+vdd, vss       supply      1.62 V to 1.98 V
+=============  ==========  =================  =====================================================
+
+The combiner is the SystemVerilog module ``combiner`` (rtl/combiner.sv). In the testbenches
+it runs inside ngspice through XSPICE d_cosim and Icarus, with rst_n driven as the
+complement of rst.
+
+=============  ==========  ==========================================================================
+Port           Direction   Function
+=============  ==========  ==========================================================================
+clk            input       v1 and v2 are sampled on the falling edge
+rst_n          input       asynchronous reset, active low, sets y to +1
+v1, v2         input       high reads as +1, low as -1
+y[3:0]         output      two's complement, y[n] = v1[n-1] + 2 (v2[n] - v2[n-1]), so ±1, ±3 or ±5
+=============  ==========  ==========================================================================
+
+Operating conditions
+--------------------
+
+=============================  ==========================================================
+Item                           Value
+=============================  ==========================================================
+Supply (vdd)                   1.62 V to 1.98 V, 1.8 V typical
+Temperature                    -40 °C to 125 °C
+Clock                          2.56 MHz (390.625 ns), 50% duty cycle
+Signal band                    10 kHz, OSR 128
+Input full scale               ±1.0 V differential at a 0.9 V common mode
+Source impedance               1 kohm a side at the input, 50 ohm at the references
+Bias current                   10 µA, from a supply of its own
+=============================  ==========================================================
+
+Sign-off runs every row at the four corners below. The slow corners also take the kit's
+resistors and capacitors high and ff_hot takes them low.
+
+=========  =======  ======  ===========  =========================
+Corner     Process  Supply  Temperature  Resistors and capacitors
+=========  =======  ======  ===========  =========================
+tt         tt       1.8 V   27 °C        typical
+ss_hot     ss       1.62 V  125 °C       high
+ss_cold    ss       1.62 V  -40 °C       high
+ff_hot     ff       1.98 V  125 °C       low
+=========  =======  ======  ===========  =========================
+
+Timing
+------
+
+The clock generator derives every phase from clk:
+
+==============  ======================================  =======================================================================
+Phase           Stage 1                                 Stage 2
+==============  ======================================  =======================================================================
+p1 (clk high)   Cs1 samples the input                   Cs2 samples x1 and Cd2 samples -v1
+p2 (clk low)    Cs1 goes to ±ref by v1 into Ci1         Cs2 and Cd2 return to the mid-point and Cr2 goes to ±ref by v2 into Ci2
+==============  ======================================  =======================================================================
+
+- The comparators fire on the pc pulse in the gap before p1, when x1 and x2 are final, and
+  their SR latches hold v1 and v2 until the next pulse.
+- p1e and p2e fall at least 1 ns ahead of p1 and p2 (bottom-plate sampling), and the two
+  families never overlap, with a gap of at least 2 ns.
+- The combiner samples v1 and v2 on the falling edge of clk, about 190 ns after they settle.
+  On the first edge after reset it uses the new samples in place of the stored ones, so y
+  starts at v1 without a false v2 step.
+
+Wake-up follows the same sequence whatever the input or the state left by power-down:
+
+- The host lowers pd and raises rst together, and lowers rst after 8 clocks (3.1 µs). While
+  rst is high the OTA outputs are switched to vcm and their inputs to vcmi, and the CMFB
+  capacitors are precharged.
+- Clocks 0 to 63 after pd falls are wake clocks, and data are valid from clock 64.
+- A DC input is decoded as a triangular average of 192 samples of y from clock 64, with
+  weights rising from 1 to 96 and falling back to 1.
+
+.. image:: plots/wakeup.png
+
+The wake-up plot comes from the wakeup testbench at tt in the clean-clone CI run of commit
+ab74fca, with the drawn first integrator extracted and every other block as schematic. Both
+integrators start at full scale from the state that a long power-down leaves, and the input
+is +0.9 FS. The upper panel shows the OTA output common modes at the end of each phase
+against their settled levels, and the lower one the decode of 192 clocks from each clock
+against the settled decode of clocks 256 to 383, with its 1% FS band shaded.
+
+Results by corner
+-----------------
+
+The figures below come from ``signoff run`` on signoff/modulator.toml and
+signoff/integ1.toml in the clean-clone CI run of commit ab74fca. The commits after it up to
+ce92961 change only comments in the decks, and the CPU record (Whole check) notes that a
+clean-clone run of ce92961 gave the same figures. Every testbench that holds the first
+integrator simulates its Magic extraction (capacitance only), because signoff/modulator.toml
+gives integ1 its layout, and the blocks around it are schematics with estimated wire loads.
+The Source column marks these rows as "integ1 extracted". Note that signoff's own table for
+the modulator configuration labels every transistor row "met on the schematic", although the
+netlist of each of these testbenches carries the extraction.
+
+==================================================  ============  =======  =======  =======  =======  =================
+Figure                                              Limit         tt       ss_hot   ss_cold  ff_hot   Source
+==================================================  ============  =======  =======  =======  =======  =================
+integ1 settling to 0.05% after a 0.5 V step (ns)    at most 100   56.4     75.4     64.7     54.3     extracted layout
+OTA1 DC gain (dB)                                   at least 60   68.8     67.9     67.4     67.9     schematic
+OTA1 differential phase margin in p2 (deg)          at least 60   79.2     81.0     82.2     77.9     schematic
+OTA1 common-mode phase margin (deg)                 at least 45   86.1     86.3     88.6     85.2     schematic
+OTA2 differential phase margin in p2 (deg)          at least 60   79.4     80.3     79.3     79.7     schematic
+OTA2 common-mode phase margin (deg)                 at least 45   79.8     78.9     80.8     79.1     schematic
+Decoded +0.25 FS DC error (%FS)                     at most 1     0.0000   0.0000   0.0000   0.0000   integ1 extracted
+Active analog power (mW)                            at most 0.8   0.420    0.378    0.365    0.477    integ1 extracted
+Common modes within 5 mV after enable (µs)          at most 5     4.979    4.589    4.589    4.979    integ1 extracted
+Decode at clock 64 against settled (%FS)            at most 1     0.0610   0.0824   0.0610   0.0610   integ1 extracted
+Settled decode against the +0.9 FS input (%FS)      at most 1     0.0481   0.0481   0.0481   0.0481   integ1 extracted
+Integrator outputs before reset release (mV)        at most 10    0.022    0.508    0.012    0.022    integ1 extracted
+Cs1, one side (pF)                                  at least 0.5  0.585    0.667    0.667    0.509    schematic
+Bootstrapped input switch, 0.4 V to 1.4 V (kohm)    at most 23    0.510    0.880    0.556    0.514    schematic
+Reference switch to vrefp (ohm)                     at most 975   474      479      568      396      schematic
+Virtual-ground switch at vcmi (ohm)                 at most 975   261      566      496      260      schematic
+Bootstrap device terminal-pair voltage (V)          at most 1.98  1.811    1.635    1.719    1.987    schematic
+Gap between the p1 and p2 families (ns)             at least 2    5.45     8.66     8.00     4.32     schematic
+Lead of p1e and p2e over p1 and p2 (ns)             at least 1    2.20     3.73     2.88     1.93     schematic
+Comparator clock pulse (ns)                         at least 2    5.50     8.80     8.07     4.37     schematic
+Stage-2 x1 gain over v2 feedback, fitted            1.98 to 2.02  1.9889   1.9905   1.9923   1.9885   integ1 extracted
+2 (Cs2/Cr2) (Cs1/Ci1), fitted                       0.99 to 1.01  0.9953   0.9958   0.9966   0.9952   integ1 extracted
+Stage-2 v1 feedback over v2 feedback, fitted        0.45 to 0.55  0.4995   0.4996   0.4997   0.4990   integ1 extracted
+==================================================  ============  =======  =======  =======  =======  =================
+
+- The bootstrap device's terminal-pair voltage misses its limit at ff_hot by 7 mV and is
+  listed as unmet in signoff/pending. Every other row is met.
+- The active-power limit applies at tt alone. The other corners' figures are printed by the
+  same testbench and are given for reference.
+- The input-switch row is the switch alone, held to 23 kohm so that the path with the 1 kohm
+  source stays within 24 kohm. The reference and virtual-ground rows are each held to half of
+  the 2 kohm p2 charge path, less the 50 ohm source for the reference switch.
+- At every corner the comparators made no wrong decision over inputs from 1 mV to 0.6 V of
+  both signs, and every phase was held low in power-down with the clock running (schematic).
+- In modulator_dc (clocks 64 to 255) and wakeup (clocks 64 to 382) no decision disagreed with
+  the sign of an integrator output 5 mV or more from zero, and none changed while held, at
+  every corner (integ1 extracted).
+- Over 20 mismatch samples at tt, 2 (Cs2/Cr2) (Cs1/Ci1) ranges from 0.99288 to 0.99672
+  against 0.99 to 1.01 (integ1 extracted).
+
+.. image:: plots/integ1_settling.png
+
+The settling plot comes from ``signoff sim signoff/integ1.toml integ1_step --corner ss_hot``
+on commit b220bb2, the extracted first integrator at its slowest corner. Its settle_ns of
+75.411 ns equals that of the CI run. The step starts at the fall of clk that opens a
+stretched p2, so the time to settle includes the delay from clk to p2.
+
+The combiner was checked on its RTL and on its routed netlist:
+
+=====================================================  ==========  ==========  ===============
+Figure                                                 Limit       Result      Source
+=====================================================  ==========  ==========  ===============
+Self-checking bench failures                           at most 0   0           RTL
+Unknown outputs after reset                            at most 0   0           RTL
+Setup slack, slow and fast corners, 5% derate (ns)     at least 0  182.77      routed combiner
+Hold slack, slow and fast corners, 5% derate (ns)      at least 0  0.1065      routed combiner
+Detailed-route violations                              at most 0   0           routed combiner
+=====================================================  ==========  ==========  ===============
+
+Power-down current
+------------------
+
+With pd high and the clock running, the supply current is 0.026 µA at ff_hot (1.98 V,
+125 °C) against a limit of 5 µA. The figure excludes the bench bias supply and the combiner,
+and comes from the powerdown testbench of the same CI run with integ1 extracted. The
+testbench runs at ff_hot alone, the corner of the highest leakage.
+
+Layout
+------
+
+Only the first integrator is drawn: integ1 with OTA1, its CMFB, the bootstrapped and
+reference switches, the DAC gates and the Cs1 and Ci1 array of 8.4 µm cap_mim_m3_1 units. The
+other blocks remain schematics with estimated wire loads. The First integrator layout note
+describes the floorplan and the matching. In the CI run above, signoff/integ1.toml gave:
+
+- DRC with no violation in the kit's KLayout deck and Magic's rules. Density and antenna
+  rules were not run.
+- LVS with 194 devices and 23 ports matched.
+- An area of 71,883 µm² (integ1.area_um2) and 2,738 fF of extracted wiring capacitance.
+- The planted fault (a Cs1 unit on the wrong top-plate track) caught by LVS.
+
+.. image:: integ1_layout.png
+
+Model results
+-------------
+
+This section will give the behavioural model's SNDR, the noise estimate, the histogram
+scaling and the resulting coefficient spread once the model runs. The noise figure will be an
+estimate built from .noise results and kT/C, because ngspice has no periodic noise analysis
+and its devices are silent in transient.
+
+.. image:: plots/spectrum_model.png
+
+.. image:: plots/sndr_level.png
+
+.. image:: plots/histograms.png
+
+Later work
+----------
+
+- A sinc decimator, which will replace the triangular average used to decode y in the
+  testbenches.
+- A multi-bit last stage.
