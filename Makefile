@@ -103,10 +103,15 @@ build/venv/plots-installed: build/venv/installed
 plots: all build/venv/plots-installed
 	$(PYTHON) doc/plots.py $(PLOT_FLAGS)
 
-# NOT BUILT YET
-model-sndr:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# MODEL
+# The model bench at tt, then SNDR against input level and the histogram scaling, both on the
+# parameters that the bench measured. The records in build/model_sndr feed make plots.
+MODEL_RUN = build/model_sndr/bench
+
+model-sndr: all
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(MODEL_RUN)
+	$(PYTHON) -m shelter.model study --parameters $(MODEL_RUN)/spec/model/tt/parameters.txt \
+		--out build/model_sndr
 
 clean:
 	rm -rf build

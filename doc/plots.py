@@ -378,8 +378,9 @@ def parse(arguments):
                         help="model record at -6 dBFS")
     parser.add_argument("--levels", default=MODEL / "levels.txt", help="SNDR against input level")
     parser.add_argument("--histograms", nargs="+",
-                        default=[MODEL / "scaling_unscaled.txt", MODEL / "scaling_scaled.txt"],
-                        help="model records at a 60%% FS sine, before and after scaling")
+                        default=[MODEL / "scaling_unscaled.txt", MODEL / "scaling_scaled.txt",
+                                 MODEL / "scaling_circuit.txt"],
+                        help="model records at a 60%% FS sine: unscaled, scaled, circuit")
     parser.add_argument("--model-run", help="run named in the model plots' footnotes "
                         "(default: the files)")
     parser.add_argument("--integ1", help="integ1_step run folder",
