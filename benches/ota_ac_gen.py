@@ -1,4 +1,4 @@
-# Writes benches/ota1_ac.sp and benches/ota2_ac.sp: python3 benches/ota_ac_gen.py ota1 ota2
+# Writes benches/ota1_ac.sp, benches/ota2_ac.sp and benches/model_ota.sp: python3 benches/ota_ac_gen.py ota1 ota2 model
 import sys
 
 U1 = "W=8.4 L=8.4"
@@ -217,7 +217,119 @@ def deck(cell):
           ".endc", ".end"]
     return "\n".join(L) + "\n"
 
-if not sys.argv[1:] or not set(sys.argv[1:]) <= {"ota1", "ota2"}:
-    sys.exit("usage: python3 benches/ota_ac_gen.py ota1 ota2")
-for cell in sys.argv[1:]:
-    open(f"benches/{cell}_ac.sp", "w").write(deck(cell))
+def model_setup(cell):
+    n = lambda base: f"{base}_{cell}"
+    return [f"* {cell.upper()}",
+            f"rrefp_{cell} refp_source {n('vrefp')} 50", f"rrefn_{cell} refn_source {n('vrefn')} 50",
+            f"rcm_{cell} cm_source {n('vcm')} 50",
+            f"iref_{cell} bias_supply {n('ibias')} 10u",
+            f"xbias_{cell} {n('ibias')} 0 {n('vbp')} {n('vbpc')} {n('vbnc')} {n('vbn')} {n('vcmi')} vdd 0 bias",
+            f"x{cell} {n('gp')} {n('gn')} {n('outp')} {n('outn')} {n('vcm')} {n('vcmi')} {n('vrefp')} {n('vrefn')} {PHASES['2']} 0 {n('vbp')} {n('vbpc')} {n('vbnc')} {n('vbn')} vdd 0 {cell}",
+            f"xnet_{cell} {n('vgp')} {n('vgn')} {n('outp')} {n('outn')} {n('vrefp')} {n('vrefn')} {n('vcmi')} vdd 0 {netname(cell)}_p2",
+            "",
+            f"* {cell.upper()} LOOP BREAK",
+            f"vdrvp_{cell} {n('xp')} {n('vgp')} 0", f"vinjp_{cell} {n('yp')} {n('xp')} dc 0 ac 0.5", f"vloadp_{cell} {n('yp')} {n('gp')} 0",
+            f"vdrvn_{cell} {n('xn')} {n('vgn')} 0", f"vinjn_{cell} {n('yn')} {n('xn')} dc 0 ac 0.5 180", f"vloadn_{cell} {n('yn')} {n('gn')} 0",
+            f"iinjp_{cell} 0 {n('xp')} dc 0 ac 0",
+            f"iinjn_{cell} 0 {n('xn')} dc 0 ac 0 180",
+            "",
+            f"* {cell.upper()} HELD LEVELS",
+            f"bheldp_{cell} {n('heldp')} 0 v=v({n('vcmi')})-0.5*(v({n('outp')})-v({n('outn')}))",
+            f"bheldn_{cell} {n('heldn')} 0 v=v({n('vcmi')})+0.5*(v({n('outp')})-v({n('outn')}))",
+            f"lvgp_{cell} {n('vgp')} {n('heldp')} 1G",
+            f"lvgn_{cell} {n('vgn')} {n('heldn')} 1G",
+            f"bhold_{cell} {n('hold')} 0 v=0.5*(v({n('outp')})+v({n('outn')}))-v({n('vcm')})+v({n('vbp')})",
+            f"lhold_{cell} x{cell}.ctl {n('hold')} 1G"]
+
+def model_deck():
+    L = ["model_ota: OTA1 and OTA2 loop gains in p2 and OTA1 noise, switches frozen, for the behavioural model",
+         "* Written by benches/ota_ac_gen.py; change the generator, not this deck.", "", "* SUPPLY, REFERENCES AND BIAS SUPPLY",
+         "vdd vdd 0 {vdd}",
+         "vrefp_source refp_source 0 1.4",
+         "vrefn_source refn_source 0 0.4",
+         "vcm_source cm_source 0 0.9",
+         "vbias_supply bias_supply 0 1.8", "",
+         "* Each OTA is a whole cell in p2 with its own bias network and 50 ohm feeds, as in the loop-gain decks.",
+         "* Both injections sit at one break of one instance, so that a mismatch sample measures a single OTA.",
+         "* The virtual grounds are held at vcmi less half the differential output, as in the offset deck, and not",
+         "* at vcmi. A mismatch offset then leaves the output near its common mode. Held at vcmi, OTA2 went to a",
+         "* rail and lost 40 dB of gain. Against the Ci feedback this hold cancels at 3 Hz, below the sweeps.", "",
+         "* FEEDBACK NETWORKS"]
+    L += net1()[0] + [""] + net2()[0] + [""]
+    for cell in ("ota1", "ota2"):
+        L += model_setup(cell) + [""]
+    L += [".option itl1=500", "", ".control", "set num_threads=1", "",
+          "* DIFFERENTIAL LOOP",
+          "* Middlebrook: Tv and the gain from the voltage-injection sweep, Ti from the current-injection one.",
+          "ac dec 40 100 1G",
+          "set voltage_plot = $curplot"]
+    for cell in ("ota1", "ota2"):
+        L += [f"let gain_{cell} = db((v(outp_{cell})-v(outn_{cell}))/(v(gp_{cell})-v(gn_{cell})))",
+              f"let tv_{cell} = -(v(vgp_{cell})-v(vgn_{cell}))/(v(gp_{cell})-v(gn_{cell}))",
+              f"let tv_db_{cell} = db(tv_{cell})",
+              f"let tv_phase_{cell} = 180/pi*cph(tv_{cell})",
+              f"meas ac gain_at_100_{cell} find gain_{cell} at=100",
+              f"meas ac tv_crossover_{cell} when tv_db_{cell}=0 fall=1",
+              f"meas ac tv_crossover_phase_{cell} find tv_phase_{cell} at=tv_crossover_{cell}"]
+    for cell in ("ota1", "ota2"):
+        L += [f"alter vinjp_{cell} acmag=0", f"alter vinjn_{cell} acmag=0",
+              f"alter iinjp_{cell} acmag=0.5", f"alter iinjn_{cell} acmag=0.5"]
+    L += ["ac dec 40 100 1G"]
+    for cell in ("ota1", "ota2"):
+        L += [f"let ti_{cell} = (i(vdrvp_{cell})-i(vdrvn_{cell}))/(i(vloadp_{cell})-i(vloadn_{cell}))",
+              f"let tv_{cell} = {{$voltage_plot}}.tv_{cell}",
+              f"let loop_{cell} = (tv_{cell}*ti_{cell}-1)/(tv_{cell}+ti_{cell}+2)",
+              f"let loop_db_{cell} = db(loop_{cell})",
+              f"let loop_phase_{cell} = 180/pi*cph(loop_{cell})",
+              f"meas ac crossover_{cell} when loop_db_{cell}=0 fall=1",
+              f"meas ac crossover_phase_{cell} find loop_phase_{cell} at=crossover_{cell}",
+              f"let {cell}_gain_db = {{$voltage_plot}}.gain_at_100_{cell}",
+              f"let {cell}_loop_mhz = crossover_{cell}/1e6",
+              f"let {cell}_pm_deg = 180+crossover_phase_{cell}",
+              f"let tv_mhz = {{$voltage_plot}}.tv_crossover_{cell}/1e6",
+              f"let tv_pm = 180+{{$voltage_plot}}.tv_crossover_phase_{cell}",
+              f"echo voltage injection alone gives {cell} $&tv_mhz MHz and $&tv_pm deg",
+              f"echo {cell}_gain_db = $&{cell}_gain_db",
+              f"echo {cell}_loop_mhz = $&{cell}_loop_mhz",
+              f"echo {cell}_pm_deg = $&{cell}_pm_deg"]
+    L += ["",
+          "* OTA1 NOISE",
+          "* The input source sits in series with the OTA input inside the p2 loop, so inoise is the noise of the",
+          "* OTA and its bias network referred to its own input. S(f) = W + K/f is fitted at 1 kHz, inside the",
+          "* 10 kHz band where the flicker matters, and at 1 MHz, where the flicker has fallen away and the loop",
+          "* gain is still above 30 dB.",
+          "noise v(outp_ota1, outn_ota1) vinjp_ota1 dec 10 10 1G",
+          "set total_plot = $curplot",
+          "setplot previous",
+          "let low_point = abs(frequency/1e3 - 1) lt 1e-6",
+          "let high_point = abs(frequency/1e6 - 1) lt 1e-6",
+          "let check_point = abs(frequency/1e4 - 1) lt 1e-6",
+          "let low_density = mean(low_point*inoise_spectrum^2)/mean(low_point)",
+          "let high_density = mean(high_point*inoise_spectrum^2)/mean(high_point)",
+          "let check_nv = sqrt(mean(check_point*inoise_spectrum^2)/mean(check_point))*1e9",
+          "let flicker = (low_density - high_density)/(1/1e3 - 1/1e6)",
+          "let white = high_density - flicker/1e6",
+          "let fitted_nv = sqrt(white + flicker/1e4)*1e9",
+          "echo input-referred $&check_nv nV/sqrt(Hz) at 10 kHz against $&fitted_nv from the fit",
+          "* A device with negative thermal noise leaves the figures undefined, so the run fails on the echo.",
+          "let output_total = {$total_plot}.onoise_total",
+          "if white gt 0 and output_total gt 0",
+          "  let ota1_white_nv = sqrt(white)*1e9",
+          "  let ota1_flicker_k = flicker",
+          "  let ota1_corner_khz = flicker/white/1e3",
+          "  let ota1_output_uv = output_total*1e6",
+          "end",
+          "echo ota1_white_nv = $&ota1_white_nv",
+          "echo ota1_flicker_k = $&ota1_flicker_k",
+          "echo ota1_corner_khz = $&ota1_corner_khz",
+          "echo ota1_output_uv = $&ota1_output_uv",
+          ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+if not sys.argv[1:] or not set(sys.argv[1:]) <= {"ota1", "ota2", "model"}:
+    sys.exit("usage: python3 benches/ota_ac_gen.py ota1 ota2 model")
+for target in sys.argv[1:]:
+    if target == "model":
+        open("benches/model_ota.sp", "w").write(model_deck())
+    else:
+        open(f"benches/{target}_ac.sp", "w").write(deck(target))
