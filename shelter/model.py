@@ -157,6 +157,14 @@ def ota_noise_v2(white_nv, loop_mhz):
     return (white_nv * 1e-9) ** 2 * math.pi / 2 * loop_mhz * 1e6
 
 
+def in_band_noise(parameters, rate=2.56e6, band=10e3, clocks=RECORD_CLOCKS):
+    """Input-referred noise power in band, full scale squared: the white part's share of
+    fs/2, and K/f from the record's lowest measured bin to the band edge."""
+    lowest = 3 * rate / clocks
+    return (parameters["noise1"] ** 2 * 2 * band / rate
+            + parameters["flicker1"] * math.log(band / lowest))
+
+
 def model_parameters(measured, celsius):
     """Model inputs in full-scale units from the block figures.
 
@@ -285,7 +293,10 @@ def sndr_bench():
     record = run_model(program, Path(folder) / "record.txt", {**parameters, **sine_run()})
     print_figures(measured)
     print_figures(parameters)
-    print_figures({"x1_peak": np.abs(record["x1"]).max(), "x2_peak": np.abs(record["x2"]).max()})
+    noise = in_band_noise(parameters)
+    print_figures({"x1_peak": np.abs(record["x1"]).max(), "x2_peak": np.abs(record["x2"]).max(),
+                   "noise_uv": math.sqrt(noise) * FULL_SCALE_V * 1e6,
+                   "noise_dr_db": 10 * math.log10(0.5 / noise)})
     print(f"sndr_db = {sndr_db(record['y']):.2f}")
 
 

@@ -175,6 +175,14 @@ def test_model_parameters_from_block_figures():
     assert parameters["a2"] > 0.5 and parameters["d2"] > 0.125
 
 
+def test_in_band_noise_estimate():
+    lowest = 3 * 2.56e6 / 65536
+    noise = model.in_band_noise({"noise1": 1e-3, "flicker1": 0.0})
+    assert noise == pytest.approx(1e-6 / 128)
+    noise = model.in_band_noise({"noise1": 0.0, "flicker1": 1e-10})
+    assert noise == pytest.approx(1e-10 * math.log(10e3 / lowest))
+
+
 def test_missing_block_figure_fails():
     measured = dict(MEASURED)
     del measured["ota1_white_nv"]
