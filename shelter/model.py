@@ -264,7 +264,7 @@ def print_figures(values):
 
 
 def write_parameters(path, parameters):
-    Path(path).write_text("".join(f"{name} {value!r}\n" for name, value in parameters.items()))
+    Path(path).write_text("".join(f"{name} {float(value)!r}\n" for name, value in parameters.items()))
 
 
 def read_parameters(path):

@@ -218,7 +218,7 @@ def test_deck_is_composed_with_header_and_cells(tmp_path):
 
 def test_parameters_round_trip_and_garbled_files_fail(tmp_path):
     path = tmp_path / "parameters.txt"
-    model.write_parameters(path, {"a1": 0.25, "gain1": 2755.3})
+    model.write_parameters(path, {"a1": np.float64(0.25), "gain1": 2755.3})
     assert model.read_parameters(path) == {"a1": 0.25, "gain1": 2755.3}
     path.write_text("a1 0.25\ngain1 many\n")
     with pytest.raises(model.BenchError):
