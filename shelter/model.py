@@ -368,10 +368,7 @@ def study(parameters, folder):
     rows = ["level_dbfs sndr_db"]
     for level in LEVELS_DBFS:
         record = run_model(program, folder / "level.txt", {**parameters, **sine_run(level)})
-        try:
-            value = sndr_db(record["y"])
-        except ValueError:
-            value = float("nan")
+        value = sndr_db(record["y"], tone_bin=SINE_CYCLES)
         rows.append(f"{level} {value:.2f}")
         print(f"level {level:4d} dBFS  sndr {value:6.2f} dB")
     (folder / "levels.txt").write_text("\n".join(rows) + "\n")

@@ -24,11 +24,21 @@ def signal_bin(power, last_bin):
     return DC_BINS + int(np.argmax(power[DC_BINS:last_bin + 1]))
 
 
-def sndr_db(record, rate=RATE, band=BAND):
-    """In-band signal to noise and distortion ratio of a coherent sine record."""
+def sndr_db(record, rate=RATE, band=BAND, tone_bin=None):
+    """In-band signal to noise and distortion ratio of a coherent sine record.
+
+    With tone_bin given, the tone is taken from that bin, and a tone below the noise
+    gives a negative ratio in place of an error.
+    """
     power = power_spectrum(record)
     last_bin = band_bins(len(record), rate, band)
-    peak = signal_bin(power, last_bin)
+    if tone_bin is None:
+        peak = signal_bin(power, last_bin)
+    elif DC_BINS + SIGNAL_SIDE_BINS <= tone_bin <= last_bin - SIGNAL_SIDE_BINS:
+        peak = tone_bin
+    else:
+        raise ValueError(f"tone bin {tone_bin} lies outside bins {DC_BINS + SIGNAL_SIDE_BINS} "
+                         f"to {last_bin - SIGNAL_SIDE_BINS}")
     signal = slice(max(peak - SIGNAL_SIDE_BINS, DC_BINS), peak + SIGNAL_SIDE_BINS + 1)
 
     noise = power[:last_bin + 1].copy()
@@ -37,6 +47,8 @@ def sndr_db(record, rate=RATE, band=BAND):
 
     # The largest bin of a record without a tone is noise or an idle tone, so a
     # peak that carries less power than the rest of the band stops the measurement.
-    if not power[signal].sum() > noise.sum() > 0:
+    if tone_bin is None and not power[signal].sum() > noise.sum() > 0:
         raise ValueError("no tone stands above the in-band noise")
+    if not (power[signal].sum() > 0 and noise.sum() > 0):
+        raise ValueError("no power in the tone's bins or in the rest of the band")
     return 10 * np.log10(power[signal].sum() / noise.sum())

@@ -61,3 +61,19 @@ def test_tone_just_above_the_noise_is_measured():
 def test_record_without_a_tone_raises(record):
     with pytest.raises(ValueError, match="no tone"):
         sndr_db(record)
+
+
+def test_known_tone_bin_measures_below_the_noise():
+    assert sndr_db(sine_in_noise(-3), tone_bin=TONE_BIN) == pytest.approx(-3, abs=1)
+    assert sndr_db(sine_in_noise(20), tone_bin=TONE_BIN) == pytest.approx(20, abs=1)
+
+
+@pytest.mark.parametrize("tone_bin", [0, 3, 4, 255, 300])
+def test_tone_bin_outside_the_band_raises(tone_bin):
+    with pytest.raises(ValueError, match="tone bin"):
+        sndr_db(sine(0.5), tone_bin=tone_bin)
+
+
+def test_known_tone_bin_without_power_raises():
+    with pytest.raises(ValueError, match="no power"):
+        sndr_db(np.zeros(LENGTH), tone_bin=TONE_BIN)
