@@ -205,7 +205,7 @@ def levels_plot(options, path):
 # INTEGRATOR HISTOGRAMS
 
 def histograms_plot(options, path):
-    records = [(Path(name).name, read_record(name)) for name in options.histograms]
+    records = [(Path(name).stem.removeprefix("scaling_"), read_record(name)) for name in options.histograms]
     largest = max(np.max(np.abs(record[state])) for _, record in records for state in ("x1", "x2"))
     limit = max(1.0, math.ceil(largest * 10) / 10)
     edges = np.linspace(-limit, limit, int(round(limit * 50)) + 1)
