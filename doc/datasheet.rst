@@ -209,16 +209,111 @@ describes the floorplan and the matching. In the CI run above, signoff/integ1.to
 Model results
 -------------
 
-This section will give the behavioural model's SNDR, the noise estimate, the histogram
-scaling and the resulting coefficient spread once the model runs. The noise figure will be an
-estimate built from .noise results and kT/C, because ngspice has no periodic noise analysis
-and its devices are silent in transient.
+The main figure, SNDR at -6 dBFS in the 10 kHz band, comes from the behavioural model
+(model/modulator.sv), because a 65,536-clock spectrum is far beyond a transistor run. The
+model is real-number SystemVerilog that steps both stages' difference equations and the
+combiner's once a clock in Icarus. At each corner and mismatch sample the model bench
+first simulates the blocks on transistors, with the same header and cells as every other
+bench, and the model then runs on what they measured:
+
+=====================================  ==================  ===============================================
+Parameter                              Block deck          Use in the model
+=====================================  ==================  ===============================================
+OTA1 and OTA2 DC gain                  model_ota           integrator leak and charge loss
+Differential loop crossover in p2      model_ota           linear settling left after 190 ns of p2
+OTA1 and OTA2 input offset             ota_offset          offset at each stage's input
+Comparator offsets                     model_comparators   quantizer thresholds
+OTA1 white and 1/f input noise         model_ota           white noise per clock, 1/f noise in band
+Cs1 and Cs2, one side                  model_capacitors    kT/C at the corner's temperature
+a1 = b1, a2, d2, b2                    charge_ratio        coefficients, fitted over 16 clocks
+=====================================  ==================  ===============================================
+
+The fitted coefficients already carry the loss of finite gain and any incomplete settling,
+so the bench divides both out and the model applies them again. Linear settling leaves
+less than 1e-10 of each transfer at every corner. Slewing is not modelled; the extracted
+first integrator settles to 0.05% in 75.4 ns at ss_hot (row integ1_settle), well inside p2.
+
+==========================================  ==========  =======  =======  =======  =======
+Figure                                      Limit       tt       ss_hot   ss_cold  ff_hot
+==========================================  ==========  =======  =======  =======  =======
+SNDR at -6 dBFS in 10 kHz (dB)              at least 72 81.12    81.06    81.76    79.82
+In-band input-referred noise (uV rms)                   24.2     26.6     20.0     29.8
+Noise-limited dynamic range (dB)                        89.3     88.5     91.0     87.5
+Largest x1 and x2, normalised                           0.375    0.375    0.375    0.375
+==========================================  ==========  =======  =======  =======  =======
+
+The figures come from the model bench (row sndr) in RUN_NAME. Over the 20
+mismatch samples of row sndr_mismatch at tt, SNDR ranges from MISMATCH_RANGE dB against the
+stretch limit of 70 dB. The comparator offsets of these samples reach about 25 mV and OTA2's
+offset about 12 mV, and they cost less than 1 dB.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The model adds at stage 1's input, each clock, the
+differential kT/C of Cs1 over both phases (4kT/Cs1) and OTA1's white input noise from
+.noise, sampled with a noise bandwidth of pi/2 times the loop crossover. OTA1's flicker
+noise K/f is fitted to its input-referred density at 1 kHz and 1 MHz and enters as six
+first-order sections a decade apart. Stage 2 takes the kT/C of Cs2 at its x1 sampling. The
+in-band input-referred noise in the table is this estimate, with K/f integrated from the
+record's third bin (117 Hz) to 10 kHz, and the dynamic range compares it with a full-scale
+sine. ff_hot has the most noise, with the smallest Cs1 (0.509 pF a side) and the highest
+temperature.
 
 .. image:: plots/spectrum_model.png
 
 .. image:: plots/sndr_level.png
 
+Both plots come from ``make model-sndr`` at tt, which runs the model bench and then the
+model on its parameters at levels from -90 dBFS to 0 dBFS in 5 dB steps. SNDR reads 81.1 dB
+at -6 dBFS and 86.4 dB at 0 dBFS, and crosses 0 dB near -88 dBFS.
+
+Coefficient scaling
+~~~~~~~~~~~~~~~~~~~
+
+The coefficients follow the histogram method. The unscaled loop (every coefficient 1 and a
+digital factor of 1) runs a 60% FS sine for 65,536 clocks with no other non-ideality. Each
+integrator is scaled so that its largest |x| over the record, the 100% quantile of its
+histogram, reads 0.5, and each scale is then rounded down to a power of two so that the
+swing stays within 0.5. ``make model-sndr`` prints the result and the histograms:
+
+===========  ======  ======  ======  ======  ======  ==============  ======  ======
+Set          a1=b1   a2      d2      b2      Factor  Spread          x1      x2
+===========  ======  ======  ======  ======  ======  ==============  ======  ======
+Unscaled     1       1       1       1       1       1               1.600   1.991
+Exact        0.3126  0.8033  0.2511  0.2511  1       3.98
+Rounded      1/4     1       1/4     1/4     1       4 (Ci1 : Cs1)   0.400   0.498
+Circuit      1/4     1/2     1/8     1/4     2       8 (Ci2 : Cd2)   0.400   0.374
+===========  ======  ======  ======  ======  ======  ==============  ======  ======
+
+The spread is the largest over the smallest capacitor of a stage. The circuit keeps stage
+1 as rounded but halves a2 and d2. The rounded set puts x2 at 0.498, at the edge of its
+range, where OTA2 would need its whole output swing at 1.62 V. With a2 = 1/2 the largest
+x2 is 0.374, and the combiner's digital factor becomes b2/(a2 b1) = 2, which doubles the
+weight of the shaped stage-2 error in y. With no other non-ideality the model reads
+84.9 dB at -6 dBFS for the circuit's set against 87.2 dB for the rounded one, so the margin
+costs 2.4 dB, less than the 6 dB that the doubled weight alone would give. The price in
+area is a spread of 8 instead of 4.
+
 .. image:: plots/histograms.png
+
+Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The agreement bench runs the whole modulator on transistors at +0.25 FS for 256 clocks, as
+modulator_dc does, and the model for 256 clocks on the block parameters that the same run
+measured at that corner. Both outputs go through the same triangular decode of 192 clocks
+from clock 64.
+
+==========================================  ==========  =======  =======  =======  =======
+Figure                                      Limit       tt       ss_hot   ss_cold  ff_hot
+==========================================  ==========  =======  =======  =======  =======
+Transistor decode (FS)                                  0.25000  0.25000  0.25000  0.25000
+Model decode (FS)                                       0.25000  0.25000  0.25000  0.25000
+Difference (%FS, row model_agreement)       at most 0.5 0        0        0        0
+==========================================  ==========  =======  =======  =======  =======
+
+At +0.25 FS both loops settle into the same repeating pattern of y, whose triangular
+average is exactly 0.25, so the two decodes agree to the last digit. The figures come from
+RUN_NAME.
 
 Later work
 ----------

@@ -389,6 +389,10 @@ def study(parameters, folder):
         peaks = "" if run is None else (f"  peak x1 {np.abs(run['x1']).max():.3f}"
                                          f"  x2 {np.abs(run['x2']).max():.3f}")
         print(f"  {name:9s} {text}  spread {spread(coefficients):.3g}{peaks}")
+    for name, coefficients in [("rounded", result), ("circuit", CIRCUIT)]:
+        ideal_sine = run_model(program, folder / "level.txt", {**coefficients, **sine_run()})
+        print(f"  {name} set, ideal loop: sndr {sndr_db(ideal_sine['y']):.2f} dB "
+              f"at {SINE_DBFS:.0f} dBFS")
     for name, run in [("rounded", rounded), ("circuit", circuit)]:
         for state in ("x1", "x2"):
             print("\n".join(histogram_lines(f"{state}", run[state])).replace(

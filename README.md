@@ -135,15 +135,19 @@ signoff/pending however the run ends.
 Other targets, outside CI:
 
 ```
-make logic        # the combiner's self-checking bench and its OpenROAD flow
+make model-sndr   # model bench at tt, SNDR against input level and the histogram scaling
+make plots        # the datasheet's PNGs in doc/plots/ (installs matplotlib into build/venv)
+make logic        # the combiner's self-checking bench, its reset test and its OpenROAD flow
 make layout       # draw integ1, run signoff run signoff/integ1.toml, render doc/integ1_layout.png
 make corners      # short benches at the seven crossings, modulator_dc at ss_cold at 0 and -0.25 FS
 make mismatch     # fixed-seed mismatch sweeps of the offsets and coefficient ratios, 30 samples
 ```
 
-`make corners` and `make mismatch` take JOBS (default 4) as the number of cores, and their
-results are recorded in doc/corners.rst and doc/mismatch.rst. `make model-sndr` is not
-built yet and stops with an error.
+`make model-sndr` writes its records to build/model_sndr, where `make plots` reads them;
+the plots of the extracted settling and of wake-up read a run folder of integ1_step at
+ss_hot and of wakeup at tt (doc/plots.py names its inputs). `make corners` and
+`make mismatch` take JOBS (default 4) as the number of cores, and their results are
+recorded in doc/corners.rst and doc/mismatch.rst.
 
 The project needs these tools on the machine:
 
@@ -155,7 +159,8 @@ The project needs these tools on the machine:
 - The sky130A PDK under `$PDK_ROOT`, and OpenROAD and Yosys with the flow scripts in
   `$FLOW_HOME`.
 - KLayout, Magic and Netgen for the drawn first integrator.
-- Python 3 with its venv module. numpy and pytest are installed into build/venv.
+- Python 3 with its venv module. numpy and pytest are installed into build/venv, and
+  matplotlib as well for `make plots` alone.
 
 ## Files
 
@@ -163,13 +168,14 @@ The project needs these tools on the machine:
 |---|---|
 | circuit/ | one SPICE subcircuit a block: ota1, ota2, bias, bootstrap, clkgen, comparator, nand2, nor2 (leaf cells), integ1, integ2, modulator |
 | benches/ | ngspice testbenches; ota1_ac.sp and ota2_ac.sp are written by ota_ac_gen.py |
+| model/ | the real-number SystemVerilog model of both stages and the combiner |
 | rtl/ | the combiner and its self-checking testbench |
 | flow/ | the combiner's OpenROAD configuration, constraints and flow script |
-| shelter/ | decode, SNDR, settling, stage-fit and slack routines used by the benches |
+| shelter/ | decode, SNDR, settling, stage-fit and slack routines used by the benches, and the model and agreement benches (model.py) |
 | tests/ | pytest tests of shelter/, and tests/faults/ with the planted faults |
 | layout/ | the klayout.db script that draws the first integrator, and its picture script |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, the corner, mismatch and CPU records, and the first integrator's layout |
+| doc/ | the datasheet and its plots (plots.py writes doc/plots/), design review, design failures, the corner, mismatch and CPU records, and the first integrator's layout |
 
 ## Status
 
