@@ -200,3 +200,17 @@ These were met while layout/integ1.py was drawn. Figures come from the extractio
 - **via4 landing.** The via4 cuts from the met4 plate tracks to the met5 buses lacked
   the enclosure that the rules ask of their landing. Fix: larger met4 and met5 landing
   pads around each via4.
+
+Behavioural model
+-----------------
+
+These were met while the model and its block decks were built. Figures come from the
+schematic.
+
+- **OTAs at a rail in the model's gain deck under mismatch.** The first model_ota held the
+  virtual grounds at vcmi through 1 GH inductors, as ota1_ac and ota2_ac do, so the OTA
+  had no feedback at DC. A mismatch sample's offset then drove OTA2 to a rail, at 21 dB to
+  28 dB of gain in place of 65 dB, and OTA1 to 42.7 dB. Fix: the held level is vcmi less
+  half the differential output, as in ota_offset, so the OTA sits at its offset. The
+  figures without mismatch did not move. ota1_ac and ota2_ac keep the old hold, because
+  they run without mismatch.
