@@ -233,14 +233,15 @@ so the bench divides both out and the model applies them again. Linear settling 
 less than 1e-10 of each transfer at every corner. Slewing is not modelled; the extracted
 first integrator settles to 0.05% in 75.4 ns at ss_hot (row integ1_settle), well inside p2.
 
-==========================================  ==========  =======  =======  =======  =======
-Figure                                      Limit       tt       ss_hot   ss_cold  ff_hot
-==========================================  ==========  =======  =======  =======  =======
-SNDR at -6 dBFS in 10 kHz (dB)              at least 72 81.12    81.06    81.76    79.82
-In-band input-referred noise (uV rms)                   24.2     26.6     20.0     29.8
-Noise-limited dynamic range (dB)                        89.3     88.5     91.0     87.5
-Largest x1 and x2, normalised                           0.375    0.375    0.375    0.375
-==========================================  ==========  =======  =======  =======  =======
+==========================================  ============  =======  =======  =======  =======
+Figure                                      Limit         tt       ss_hot   ss_cold  ff_hot
+==========================================  ============  =======  =======  =======  =======
+SNDR at -6 dBFS in 10 kHz (dB)              at least 72   81.12    81.06    81.76    79.82
+In-band input-referred noise (uV rms)                     24.2     26.6     20.0     29.8
+Noise-limited dynamic range (dB)                          89.3     88.5     91.0     87.5
+Largest x1, normalised to the reference                   0.375    0.375    0.375    0.375
+Largest x2, normalised to the reference                   0.373    0.373    0.373    0.373
+==========================================  ============  =======  =======  =======  =======
 
 The figures come from the model bench (row sndr) in RUN_NAME. Over the 20
 mismatch samples of row sndr_mismatch at tt, SNDR ranges from MISMATCH_RANGE dB against the
@@ -303,13 +304,13 @@ modulator_dc does, and the model for 256 clocks on the block parameters that the
 measured at that corner. Both outputs go through the same triangular decode of 192 clocks
 from clock 64.
 
-==========================================  ==========  =======  =======  =======  =======
-Figure                                      Limit       tt       ss_hot   ss_cold  ff_hot
-==========================================  ==========  =======  =======  =======  =======
-Transistor decode (FS)                                  0.25000  0.25000  0.25000  0.25000
-Model decode (FS)                                       0.25000  0.25000  0.25000  0.25000
-Difference (%FS, row model_agreement)       at most 0.5 0        0        0        0
-==========================================  ==========  =======  =======  =======  =======
+==========================================  ============  =======  =======  =======  =======
+Figure                                      Limit         tt       ss_hot   ss_cold  ff_hot
+==========================================  ============  =======  =======  =======  =======
+Transistor decode (FS)                                    0.25000  0.25000  0.25000  0.25000
+Model decode (FS)                                         0.25000  0.25000  0.25000  0.25000
+Difference (%FS, row model_agreement)       at most 0.5   0        0        0        0
+==========================================  ============  =======  =======  =======  =======
 
 At +0.25 FS both loops settle into the same repeating pattern of y, whose triangular
 average is exactly 0.25, so the two decodes agree to the last digit. The figures come from

@@ -179,12 +179,12 @@ The project needs these tools on the machine:
 
 ## Status
 
-This is a first cut on transistors. The first integrator is drawn and signed off on its
-extraction (doc/integ1_layout.rst), and every whole-circuit row of the table above is
-simulated with it; the other blocks are schematics with estimated wire loads. The corner
-crossings and the mismatch sweeps are recorded in doc/corners.rst and doc/mismatch.rst,
-and the CPU cost of the sign-off in doc/cpu.rst. bootstrap_stress is missed by 7 mV at
-ff_hot and stays in signoff/pending with its attempts. The OTA output common modes settle
-within 5 mV 4.979 us after enable at tt, 21 ns inside their limit. The behavioural model,
-the SNDR rows and the datasheet are not built yet; signoff/pending lists them with every
-unmet row.
+This is a first cut on transistors with its behavioural model. The first integrator is
+drawn and signed off on its extraction (doc/integ1_layout.rst), and every whole-circuit
+row of the table above is simulated with it; the other blocks are schematics with
+estimated wire loads. The model takes its parameters from block simulations at each
+corner and mismatch sample, and doc/datasheet.rst gives its SNDR, the noise estimate and
+the coefficient scaling. The corner crossings and the mismatch sweeps are recorded in
+doc/corners.rst and doc/mismatch.rst, and the CPU cost of the sign-off in doc/cpu.rst.
+bootstrap_stress is missed by 7 mV at ff_hot and stays in signoff/pending with its three
+attempts. A sinc decimator and a multi-bit last stage are later work.
