@@ -272,9 +272,9 @@ Coefficient scaling
 
 The coefficients follow the histogram method. The unscaled loop (every coefficient 1 and a
 digital factor of 1) runs a 60% FS sine for 65,536 clocks with no other non-ideality. Each
-integrator is scaled so that its largest |x| over the record, the 100% quantile of its
-histogram, reads 0.5, and each scale is then rounded down to a power of two so that the
-swing stays within 0.5. ``make model-sndr`` prints the result and the histograms:
+integrator is scaled so that the largest magnitude of its output over the record, the 100%
+quantile of its histogram, reads 0.5, and each scale is then rounded down to a power of two
+so that the swing stays within 0.5. ``make model-sndr`` prints the result and the histograms:
 
 ===========  ======  ======  ======  ======  ======  ==============  ======  ======
 Set          a1=b1   a2      d2      b2      Factor  Spread          x1      x2
