@@ -46,6 +46,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SIMULATOR_IMAGE = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -79,6 +80,24 @@ def compose(deck, header, netlist, root=ROOT):
     return "\n".join([title, f".include {header}", f".include {netlist}", *rest]) + "\n"
 
 
+def local_images(text, work):
+    """Copy each d_cosim image into the run folder and name it there.
+
+    ngspice lowercases a model's parameters, so an image under a path with capitals
+    (a clone in /tmp/ci.iPe2) is not found. A lowercase name in the folder is safe.
+    """
+    count = 0
+
+    def copy(match):
+        nonlocal count
+        count += 1
+        name = f"cosim{count}.vvp"
+        shutil.copyfile(match[2], Path(work) / name)
+        return f"{match[1]}./{name}{match[3]}"
+
+    return SIMULATOR_IMAGE.sub(copy, text)
+
+
 def figures(text, source="log"):
     """Every 'name = number' line of an ngspice log, the last one of a name winning."""
     found = {}
@@ -98,7 +117,7 @@ def simulate(name, deck, needed, folder, header, netlist):
         raise BenchError("ngspice is not on PATH")
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(compose(deck, header, netlist))
+    (work / "run.sp").write_text(local_images(compose(deck, header, netlist), work))
     with open(work / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
@@ -413,7 +432,7 @@ def main(arguments=None):
             study(read_parameters(options.parameters), options.out)
         else:
             {"sndr": sndr_bench, "agreement": agreement_bench}[options.command]()
-    except (BenchError, WaveError, ValueError) as error:
+    except (BenchError, WaveError, ValueError, OSError) as error:
         print(f"shelter.model: {error}", file=sys.stderr)
         return 1
     return 0

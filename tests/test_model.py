@@ -216,6 +216,20 @@ def test_deck_is_composed_with_header_and_cells(tmp_path):
     assert ".subckt ota1 a b" not in lines
 
 
+def test_cosimulation_image_is_copied_to_a_lowercase_name(tmp_path):
+    image = tmp_path / "Clone" / "combiner.vvp"
+    image.parent.mkdir()
+    image.write_bytes(b"#! vvp image")
+    work = tmp_path / "run"
+    work.mkdir()
+    text = f'.model rtl d_cosim simulation="ivlng" sim_args=["{image}"]\nV1 a 0 1\n'
+    local = model.local_images(text, work)
+    assert local == '.model rtl d_cosim simulation="ivlng" sim_args=["./cosim1.vvp"]\nV1 a 0 1\n'
+    assert (work / "cosim1.vvp").read_bytes() == b"#! vvp image"
+    with pytest.raises(OSError):
+        model.local_images('sim_args=["/no/such/image.vvp"]', work)
+
+
 def test_parameters_round_trip_and_garbled_files_fail(tmp_path):
     path = tmp_path / "parameters.txt"
     model.write_parameters(path, {"a1": np.float64(0.25), "gain1": 2755.3})
