@@ -111,14 +111,12 @@ Results by corner
 -----------------
 
 The figures below come from ``signoff run`` on signoff/modulator.toml and
-signoff/integ1.toml in the clean-clone CI run of commit ab74fca. The commits after it up to
-ce92961 change only comments in the decks, and the CPU record (Whole check) notes that a
-clean-clone run of ce92961 gave the same figures. Every testbench that holds the first
-integrator simulates its Magic extraction (capacitance only), because signoff/modulator.toml
-gives integ1 its layout, and the blocks around it are schematics with estimated wire loads.
-The Source column marks these rows as "integ1 extracted". Note that signoff's own table for
-the modulator configuration labels every transistor row "met on the schematic", although the
-netlist of each of these testbenches carries the extraction.
+signoff/integ1.toml in the clean-clone CI run of commit f4261cd. Every testbench that holds
+the first integrator simulates its Magic extraction (capacitance only), because
+signoff/modulator.toml gives integ1 its layout, and the blocks around it are schematics with
+estimated wire loads. The Source column marks these rows as "integ1 extracted". Note that
+signoff's own table for the modulator configuration labels every transistor row "met on the
+schematic", although the netlist of each of these testbenches carries the extraction.
 
 ==================================================  ============  =======  =======  =======  =======  =================
 Figure                                              Limit         tt       ss_hot   ss_cold  ff_hot   Source
@@ -243,10 +241,11 @@ Largest x1, normalised to the reference                   0.375    0.375    0.37
 Largest x2, normalised to the reference                   0.373    0.373    0.373    0.373
 ==========================================  ============  =======  =======  =======  =======
 
-The figures come from the model bench (row sndr) in RUN_NAME. Over the 20
-mismatch samples of row sndr_mismatch at tt, SNDR ranges from MISMATCH_RANGE dB against the
-stretch limit of 70 dB. The comparator offsets of these samples reach about 25 mV and OTA2's
-offset about 12 mV, and they cost less than 1 dB.
+The figures come from the model bench (row sndr) in the clean-clone CI run of commit
+f4261cd. Over the 20 mismatch samples of row sndr_mismatch at tt in the same run, SNDR lies
+between 80.51 dB and 81.69 dB against the stretch limit of 70 dB. The samples' comparator
+offsets reach 25 mV, OTA2's offset 17 mV and OTA1's 5 mV, and SNDR stays within 0.6 dB of
+its value without mismatch.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The model adds at stage 1's input, each clock, the

@@ -50,9 +50,9 @@ Checks
 
 The schematic sizes are drawn as written, so no device size was changed. The extraction
 has about 220 fF of wiring and plate parasitics on each virtual ground (vgp 218 fF, vgn
-223 fF) and 2.75 pF in all.
+223 fF) and 2.74 pF in all.
 
-.. list-table:: `signoff run signoff/integ1.toml`, extracted layout
+.. list-table:: `signoff run signoff/integ1.toml` in the clean-clone CI run of commit f4261cd, extracted layout
    :header-rows: 1
 
    * - Item
@@ -62,11 +62,11 @@ has about 220 fF of wiring and plate parasitics on each virtual ground (vgp 218 
    * - LVS
      - match
    * - Area (bounding box)
-     - 71,720 um²
+     - 71,883 um²
    * - Wiring capacitance (integ1.wiring_fF)
-     - 2,749 fF
+     - 2,738 fF
    * - integ1_settle at tt, ss_hot, ss_cold, ff_hot
-     - 57.0, 77.0, 65.0, 55.3 ns (limit 100 ns)
+     - 56.4, 75.4, 64.7, 54.3 ns (limit 100 ns)
    * - Planted fault integ1_cs_unit_wrong_plate
      - caught by lvs
 

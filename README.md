@@ -88,7 +88,7 @@ schematic around it.
 | First-integrator settling to 0.05% after a 0.5 V differential step (ns) | 56.4 | 75.4 | 64.7 | 54.3 | at most 100 | extracted layout |
 
 DRC finds no error in the kit's KLayout deck or Magic's full rules, LVS matches, the
-bounding box is 71,720 um² and the extraction holds 2,749 fF of wiring capacitance. The
+bounding box is 71,883 um² and the extraction holds 2,738 fF of wiring capacitance. The
 planted fault (a Cs1 unit on the wrong top-plate track) fails lvs. Every bench of
 signoff/modulator.toml that holds integ1 simulates the same extraction, so the
 whole-circuit rows of the first table are on the drawn first integrator.
