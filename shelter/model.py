@@ -98,7 +98,7 @@ def local_images(text, work):
     return SIMULATOR_IMAGE.sub(copy, text)
 
 
-def figures(text, source="log"):
+def figures(text):
     """Every 'name = number' line of an ngspice log, the last one of a name winning."""
     found = {}
     for line in text.splitlines():

@@ -192,8 +192,10 @@ def test_missing_block_figure_fails():
 
 def test_figures_are_read_from_a_log():
     text = "Note: ignore\nota1_gain_db = 68.77\ncm = 0.9 V\nx = nan\ngain = 1\ngain = 2\n"
-    assert model.figures(text) == {"ota1_gain_db": 68.77, "x": math.nan, "gain": 2.0} or (
-        math.isnan(model.figures(text)["x"]) and model.figures(text)["gain"] == 2.0)
+    found = model.figures(text)
+    assert set(found) == {"ota1_gain_db", "x", "gain"}
+    assert found["ota1_gain_db"] == 68.77 and found["gain"] == 2.0
+    assert math.isnan(found["x"])
 
 
 def test_deck_is_composed_with_header_and_cells(tmp_path):
