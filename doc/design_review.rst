@@ -62,8 +62,10 @@ it. Where the covering run is later work, it says so.
      - costs margin
      - The stage-2 x1 path must hold its gain error within 1%.
      - Row stage2_x1_path: the stage-2 fit of modulator_dc holds the x1 gain over the
-       v2 feedback gain at 2 within 1% at the four corners. The model run with 1% error
-       is later work.
+       v2 feedback gain at 2 within 1% at the four corners. The ideal model at -6 dBFS
+       reads 84.9 dB, 84.0 dB with a2 1% high and 76.7 dB with a2 10% high (the model
+       run alone with +a2=0.505 and +a2=0.55). The sndr row holds the fitted
+       coefficients of each corner.
    * - R6
      - Whole-circuit benches at four corners plus faults exceed the 30-minute CI.
      - blocking CI
@@ -87,8 +89,9 @@ it. Where the covering run is later work, it says so.
      - modulator_dc fits the sampled x2 steps to x1, v1 and v2 and fails on a wrong sign
        or a coefficient off by more than the row allows.
      - Rows stage2_x1_path (1.98 to 2.02) and stage2_feedback (0.45 to 0.55) on
-       modulator_dc at the four corners. Passing the fitted coefficients to the model is
-       later work, with the model.
+       modulator_dc at the four corners. The model bench takes a2, d2 and b2 from the
+       charge-ratio fit at each corner and sample, and the model's tests show that a
+       reversed stage-2 input takes its SNDR below 60 dB.
    * - S2
      - The wake-up bench started on the easy side, so a dead integrator reset still
        passed.
