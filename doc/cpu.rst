@@ -2,110 +2,126 @@ CPU record
 ==========
 
 CPU time is a budget measured once, not a timed test. The figures below are the wall time
-of each ngspice run, from the writing of its deck to the last line of its log, in one
-clean-clone .ci/run of commit ab74fca on this machine (8 cores, one thread a run, up to
-eight runs at a time, nothing else running). Each run is single-threaded, so its wall time
-is its CPU time plus what it loses to the runs beside it: integ1_step took about 130 s
-alone and 122 s to 189 s in CI. Every bench that holds the first integrator simulates its
-extraction, with each gate finger its own device and about 1,000 wiring capacitors.
+of each run, from the writing of its deck to the last line of its log, in one clean-clone
+.ci/run of commit 2b702ef on this machine (8 cores, one thread a run, up to eight runs at a
+time, nothing else running). Each run is single-threaded, so its wall time is its CPU time
+plus what it loses to the runs beside it. Every bench that holds the first integrator
+simulates its extraction, with each gate finger its own device and about 1,000 wiring
+capacitors.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Time points at ss_cold
      - tt
      - ss_hot
      - ss_cold
      - ff_hot
    * - wakeup (384 clocks)
-     - 145,228
-     - 1106 s
-     - 1116 s
-     - 1181 s
-     - 1055 s
+     - 861 s
+     - 867 s
+     - 914 s
+     - 827 s
+   * - agreement (block decks, 256 clocks, model)
+     - 651 s
+     - 646 s
+     - 680 s
+     - 622 s
    * - modulator_dc (256 clocks)
-     - 97,418
-     - 786 s
-     - 768 s
-     - 817 s
-     - 745 s
+     - 618 s
+     - 591 s
+     - 652 s
+     - 570 s
    * - comparator_tran
-     - 185,157
-     - 189 s
-     - 189 s
-     - 187 s
-     - 183 s
+     - 156 s
+     - 161 s
+     - 156 s
+     - 153 s
    * - integ1_step (integ1.toml)
-     - 16,076
-     - 140 s
-     - 122 s
-     - 141 s
-     - 124 s
+     - 113 s
+     - 100 s
+     - 116 s
+     - 106 s
    * - integ1_step (modulator.toml)
-     - 16,076
-     - 170 s
-     - 140 s
-     - 180 s
-     - 189 s
+     - 126 s
+     - 124 s
+     - 129 s
+     - 115 s
+   * - model (block decks, 65,536 clocks)
+     - 74 s
+     - 73 s
+     - 77 s
+     - 72 s
    * - clkgen_tran
-     - 214,985
-     - 92 s
-     - 89 s
-     - 85 s
-     - 85 s
+     - 73 s
+     - 75 s
+     - 74 s
+     - 72 s
    * - ota1_ac
-     -
-     - 34 s
-     - 31 s
-     - 63 s
-     - 23 s
+     - 24 s
+     - 21 s
+     - 40 s
+     - 13 s
    * - ota2_ac
-     -
-     - 12 s
      - 11 s
-     - 27 s
-     - 11 s
+     - 9 s
+     - 21 s
+     - 9 s
    * - powerdown
      -
      -
      -
-     -
-     - 13 s
+     - 8 s
    * - switch_sweep, cs1_charge
-     -
      - 1 s or less
      - 1 s or less
      - 1 s or less
      - 1 s or less
 
-charge_ratio runs only at tt, as the 20 mismatch samples of row e1_product_mismatch: 62 s
-to 84 s each (8,936 time points), 1,410 s in all. The combiner's OpenROAD flow took 70 s,
-its RTL bench under a second, and the three planted faults 31 s together.
+The model bench runs at the four corners and, for row sndr_mismatch, over 20 samples at
+tt, 67 s to 76 s each and 1,411 s for the samples together. Of a run at tt, the
+charge-ratio deck takes about 52 s, the comparator bisection 8 s, the OTA deck with .noise
+4 s and the model itself, compiled and run for 65,536 clocks with its record read back,
+about 9 s. The agreement bench spends about 75 s of its time on the same block decks and
+the rest on its own 256-clock run of the whole circuit. charge_ratio runs only as the 20
+mismatch samples of row e1_product_mismatch, 51 s to 67 s each (about 9,000 time points),
+1,158 s in all. The combiner's OpenROAD flow took 55 s, its RTL bench under a second, and
+the four planted faults of the modulator 148 s together, most of it the model bench at
+four corners under the Cr2 fault.
 
 Whole check
 -----------
 
-The whole .ci/run took 26.6 minutes of wall time, within the 30 minutes aimed at for CI on 8
+The whole .ci/run took 33.3 minutes of wall time, over the 30 minutes aimed at for CI on 8
 cores. apt, the Python environment, the tests, the drawing of integ1 and
 ``signoff run signoff/integ1.toml`` (DRC, LVS, extraction and integ1_step at four corners)
-took 2.5 minutes, and ``signoff run signoff/modulator.toml`` 24.2 minutes. A clean-clone
-run of the next commit, which changed only comments, took 24.1 minutes and gave the same
-figures. The modulator's
-runs add up to about 185 CPU minutes, 23 minutes on 8 cores, so the check is bound by the
-sum of CPU time, not by its longest run (wakeup at ss_cold, 20 minutes). A 2-core machine
-would need about four times the wall time.
+took about 2.5 minutes, the specification rows of the modulator 28.5 minutes and its
+planted faults 2.5 minutes. The modulator's runs add up to about 217 CPU minutes, so the
+check is bound by the sum of CPU time, not by its longest run (wakeup at ss_cold, 15
+minutes). A 2-core machine would need about four times the wall time.
 
-The next step adds the model bench at each corner and over 20 samples, and the agreement
-bench's four 256-clock runs of the whole circuit. At today's cost the four runs alone add
-about 53 CPU minutes, which would take the check to about 32 minutes of wall time before
-the model's own block decks are counted.
+This step added about 72 CPU minutes: the agreement bench's four runs (43 minutes), of
+which the 256-clock run of the whole circuit repeats modulator_dc because benches share no
+results, and the model bench's 24 runs (29 minutes), of which the charge-ratio deck is
+about 70%. What was weighed:
+
+- The agreement and modulator_dc runs cannot share one simulation, because each row takes
+  its figure from one bench and benches share no results. Both are kept.
+- The model bench takes its coefficients from the charge-ratio deck as it stands, 17
+  clocks after reset at a 5 ns print step, because a shorter fit would give noisier
+  ratios for both the model and row e1_product_mismatch.
+- The OTA deck of the model solves one setup per OTA with one AC sweep for each
+  injection and one .noise, 4 s at tt against 24 s for ota1_ac.
+- signoff starts benches in the order of the rows, so the agreement runs start after the
+  model's 24 runs, about 16.5 minutes into the modulator's check. The cores stay full until
+  the last few minutes, so an earlier start would save little.
 
 Whole-circuit decks
 -------------------
 
-modulator_dc takes about 3.2 s a clock at ss_cold, 13.6 minutes for 256 clocks against the
-7 CPU minutes planned. What sets the cost, and what was tried:
+modulator_dc takes 2.5 s to 3.2 s a clock at ss_cold, 652 s for 256 clocks in the run
+above and 817 s in the clean-clone run of ab74fca, where other runs shared the machine
+with it, against the 7 CPU minutes planned. What sets the cost, and what was tried:
 
 - ngspice caps the time step at the print step, so the whole-circuit decks and the
   charge-ratio deck print every 5 ns. The charge-ratio deck at a 1 ns print step took

@@ -111,7 +111,7 @@ Results by corner
 -----------------
 
 The figures below come from ``signoff run`` on signoff/modulator.toml and
-signoff/integ1.toml in the clean-clone CI run of commit f4261cd. Every testbench that holds
+signoff/integ1.toml in the clean-clone CI run of commit 2b702ef. Every testbench that holds
 the first integrator simulates its Magic extraction (capacitance only), because
 signoff/modulator.toml gives integ1 its layout, and the blocks around it are schematics with
 estimated wire loads. The Source column marks these rows as "integ1 extracted". Note that
@@ -242,7 +242,7 @@ Largest x2, normalised to the reference                   0.373    0.373    0.37
 ==========================================  ============  =======  =======  =======  =======
 
 The figures come from the model bench (row sndr) in the clean-clone CI run of commit
-f4261cd. Over the 20 mismatch samples of row sndr_mismatch at tt in the same run, SNDR lies
+2b702ef. Over the 20 mismatch samples of row sndr_mismatch at tt in the same run, SNDR lies
 between 80.51 dB and 81.69 dB against the stretch limit of 70 dB. The samples' comparator
 offsets reach 25 mV, OTA2's offset 17 mV and OTA1's 5 mV, and SNDR stays within 0.6 dB of
 its value without mismatch.
@@ -313,7 +313,7 @@ Difference (%FS, row model_agreement)       at most 0.5   0        0        0   
 
 At +0.25 FS both loops settle into the same repeating pattern of y, whose triangular
 average is exactly 0.25, so the two decodes agree to the last digit. The figures come from
-RUN_NAME.
+the clean-clone CI run of commit 2b702ef.
 
 Later work
 ----------

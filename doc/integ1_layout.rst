@@ -52,7 +52,7 @@ The schematic sizes are drawn as written, so no device size was changed. The ext
 has about 220 fF of wiring and plate parasitics on each virtual ground (vgp 218 fF, vgn
 223 fF) and 2.74 pF in all.
 
-.. list-table:: `signoff run signoff/integ1.toml` in the clean-clone CI run of commit f4261cd, extracted layout
+.. list-table:: `signoff run signoff/integ1.toml` in the clean-clone CI run of commit 2b702ef, extracted layout
    :header-rows: 1
 
    * - Item

@@ -90,7 +90,7 @@ In the model
 
 The model bench runs its block decks with each sample's mismatch, so the model carries
 that sample's offsets and coefficients. Over the 20 samples of row sndr_mismatch at tt in
-the clean-clone CI run of commit f4261cd, SNDR at -6 dBFS lies between 80.51 dB and
+the clean-clone CI run of commit 2b702ef, SNDR at -6 dBFS lies between 80.51 dB and
 81.69 dB, against 81.12 dB without mismatch and the stretch limit of 70 dB. The samples'
 comparator offsets reach 25 mV, OTA2's offset 17 mV and OTA1's 5 mV. The model's decode
 moves with the OTA1 offset as an input offset and not with the comparator offsets, as its

@@ -24,15 +24,17 @@ average of 192 samples of y after the 64 wake clocks.
 ## Results
 
 The figures below come from one `signoff run signoff/modulator.toml` in a clean clone
-(the .ci/run check of commit ab74fca; later commits change only comments, documents and
-the wording of signoff/pending) at the four corners of the specification: tt (1.8 V,
-27 °C), ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 125 °C), the
-slow corners with resistors and capacitors high and ff_hot with them low. Worst is the
-worst corner's figure. Every bench that holds the first integrator (integ1_step,
-modulator_dc, wakeup, powerdown and charge_ratio) simulates its extracted layout,
-capacitance only, with the other blocks on their schematics with estimated wire loads;
-the Source column says which. One row is missed and listed in signoff/pending, and the
-model rows are not built yet.
+(the .ci/run check of commit 2b702ef; later commits change only documents and one unused
+argument of the model bench's figure reader) at the four corners of the specification: tt
+(1.8 V, 27 °C), ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V,
+125 °C), the slow corners with resistors and capacitors high and ff_hot with them low.
+Worst is the worst corner's figure. Every bench that holds the first integrator
+(integ1_step, modulator_dc, wakeup, powerdown, charge_ratio, and the charge-ratio and
+whole-circuit runs inside the model and agreement benches) simulates its extracted layout,
+capacitance only, with the other blocks on their schematics with estimated wire loads; the
+Source column says which. The SNDR rows come from the behavioural model on the block
+parameters that the same run measured (doc/datasheet.rst). One row is missed and listed in
+signoff/pending.
 
 | Row | Limit | Worst | Unit | At | Source | Status |
 |---|---|---|---|---|---|---|
@@ -48,9 +50,9 @@ model rows are not built yet.
 | Decoded output 64 clocks after enable against its settled value | at most 1 | 0.0824 | %FS | ss_hot | integ1 extracted, rest schematic | met |
 | Power-down supply current, bench bias and combiner excluded | at most 5 | 0.026076 | uA | ff_hot | integ1 extracted, rest schematic | met |
 | Active analog power | at most 0.8 | 0.42011 | mW | tt | integ1 extracted, rest schematic | met |
-| Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner | at least 72 |  | dB |  | not built | not measured |
-| SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 |  | dB |  | not built | not measured (stretch) |
-| Decoded DC output of the model against the transistor circuit at +0.25 FS | at most 0.5 |  | %FS |  | not built | not measured |
+| Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner | at least 72 | 79.82 | dB | ff_hot | model on block parameters (blocks schematic, integ1 extracted) | met |
+| SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 | 80.51 | dB | tt sample 14 | model on block parameters (blocks schematic, integ1 extracted) | met (stretch) |
+| Decoded DC output of the model against the transistor circuit at +0.25 FS | at most 0.5 | 0 | %FS | tt | model against transistors (integ1 extracted, rest schematic) | met |
 | Self-checking combiner bench failures | at most 0 | 0 |  | tt | RTL | met |
 | Unknown combiner outputs after reset | at most 0 | 0 |  | tt | RTL | met |
 | Setup slack at the slow and fast corners, 5% derate | at least 0 | 182.77 | ns | tt | routed combiner | met |
