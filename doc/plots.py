@@ -21,6 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from shelter import model  # noqa: E402
 from shelter.clock import (  # noqa: E402
     BEFORE_EDGE, RESET_CLOCKS, clock_edges, crossings, read_codes, sample, wake_time)
 from shelter.decode import DECODE_LENGTH, DECODE_START, SETTLED_START, decode  # noqa: E402
@@ -29,7 +30,6 @@ from shelter.spectrum import BAND, RATE, power_spectrum, sndr_db  # noqa: E402
 from shelter.wave import WaveError, column, read_wave  # noqa: E402
 
 MODEL = ROOT / "build/model_sndr"
-RECORD_COLUMNS = ["clock", "u", "x1", "x2", "v1", "v2", "y"]
 LEVEL_COLUMNS = ["level_dbfs", "sndr_db"]
 
 SIZE = (6.4, 4.0)   # inches at 100 dpi, so 640 x 400 pixels
@@ -85,16 +85,11 @@ def read_table(path, names):
 
 
 def read_record(path):
-    """A per-clock record of the model: clock u x1 x2 v1 v2 y."""
-    record = read_table(path, RECORD_COLUMNS)
-    if np.any(record["clock"] != np.arange(len(record["clock"]))):
-        raise InputError(f"{path}: clocks do not count up from 0 in steps of 1")
-    for name in ("v1", "v2"):
-        if not np.all(np.abs(record[name]) == 1):
-            raise InputError(f"{path}: {name} holds values other than +1 and -1")
-    if np.any(record["y"] != np.round(record["y"])):
-        raise InputError(f"{path}: y holds values that are not whole numbers")
-    return record
+    """A per-clock record of the model, read as the model bench reads it."""
+    try:
+        return model.read_record(path)
+    except model.BenchError as error:
+        raise InputError(str(error)) from None
 
 
 def run_wave(folder):

@@ -246,6 +246,7 @@ def run_model(program, record, parameters):
 
 
 def read_record(path):
+    """A per-clock record of the model: clock u x1 x2 v1 v2 y."""
     names = ["clock", "u", "x1", "x2", "v1", "v2", "y"]
     try:
         with open(path) as file:
@@ -255,9 +256,19 @@ def read_record(path):
             table = np.loadtxt(file, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: cannot read ({error})") from None
-    if table.shape[1] != len(names) or not len(table):
-        raise BenchError(f"{path}: {table.shape[1]} columns, expected {len(names)}")
-    return dict(zip(names, table.T))
+    if table.shape[1] != len(names) or len(table) < 2:
+        raise BenchError(f"{path}: {len(table)} rows of {table.shape[1]} columns, "
+                         f"expected two or more of {len(names)}")
+    record = dict(zip(names, table.T))
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: a value is not finite")
+    if np.any(record["clock"] != np.arange(len(table))):
+        raise BenchError(f"{path}: clocks do not count up from 0 in steps of 1")
+    if not (np.all(np.abs(record["v1"]) == 1) and np.all(np.abs(record["v2"]) == 1)):
+        raise BenchError(f"{path}: v1 or v2 holds values other than +1 and -1")
+    if np.any(record["y"] != np.round(record["y"])):
+        raise BenchError(f"{path}: y holds values that are not whole numbers")
+    return record
 
 
 def sine_run(amplitude_dbfs=SINE_DBFS, clocks=RECORD_CLOCKS, cycles=SINE_CYCLES):

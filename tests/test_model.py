@@ -248,9 +248,15 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("clock u x1 x2 v1 v2\n0 0 0 0 1 1\n")
     with pytest.raises(model.BenchError):
         model.read_record(path)
-    path.write_text("clock u x1 x2 v1 v2 y\n0 0 0 0 1 1 oops\n")
-    with pytest.raises(model.BenchError):
-        model.read_record(path)
+    for rows in ["0 0 0 0 1 1 oops\n1 0 0 0 1 1 1\n", "0 0 0 0 1 1 1\n",
+                 "0 0 nan 0 1 1 1\n1 0 0 0 1 1 1\n", "0 0 0 0 1 1 1\n2 0 0 0 1 1 1\n",
+                 "0 0 0 0 1 0 1\n1 0 0 0 1 1 1\n", "0 0 0 0 1 1 1.5\n1 0 0 0 1 1 1\n"]:
+        path.write_text("clock u x1 x2 v1 v2 y\n" + rows)
+        with pytest.raises(model.BenchError):
+            model.read_record(path)
+    path.write_text("clock u x1 x2 v1 v2 y\n0 0.5 0.1 -0.2 1 -1 -3\n1 0.5 0.2 0.1 -1 1 3\n")
+    record = model.read_record(path)
+    assert list(record["y"]) == [-3, 3] and list(record["x2"]) == [-0.2, 0.1]
 
 
 # SCALING
