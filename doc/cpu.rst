@@ -98,9 +98,9 @@ cores. apt, the Python environment, the tests, the drawing of integ1 and
 took about 2.5 minutes, the specification rows of the modulator 28.5 minutes and its
 planted faults 2.5 minutes. A clean-clone run of commit d261955, whose changes since are
 documents and the model's record reader, took 35.6 minutes and gave the same figures. The
-modulator's runs add up to about 217 CPU minutes, so the
-check is bound by the sum of CPU time, not by its longest run (wakeup at ss_cold, 15
-minutes). A 2-core machine would need about four times the wall time.
+modulator's runs add up to about 217 CPU minutes, so the check is bound by the sum of CPU
+time, not by its longest run (wakeup at ss_cold, 15 minutes). A 2-core machine would need
+about four times the wall time.
 
 This step added about 72 CPU minutes: the agreement bench's four runs (43 minutes), of
 which the 256-clock run of the whole circuit repeats modulator_dc because benches share no
