@@ -245,7 +245,9 @@ The figures come from the model bench (row sndr) in the clean-clone CI run of co
 2b702ef. Over the 20 mismatch samples of row sndr_mismatch at tt in the same run, SNDR lies
 between 80.51 dB and 81.69 dB against the stretch limit of 70 dB. The samples' comparator
 offsets reach 25 mV, OTA2's offset 17 mV and OTA1's 5 mV, and SNDR stays within 0.6 dB of
-its value without mismatch.
+its value without mismatch. A change in the fourth digit of the input amplitude moves the
+ideal model by about 0.5 dB (see Coefficient scaling), so differences of that size between
+corners or samples carry no meaning.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The model adds at stage 1's input, each clock, the
@@ -288,10 +290,12 @@ The spread is the largest over the smallest capacitor of a stage. The circuit ke
 1 as rounded but halves a2 and d2. The rounded set puts x2 at 0.498, at the edge of its
 range, where OTA2 would need its whole output swing at 1.62 V. With a2 = 1/2 the largest
 x2 is 0.374, and the combiner's digital factor becomes b2/(a2 b1) = 2, which doubles the
-weight of the shaped stage-2 error in y. With no other non-ideality the model reads
-84.9 dB at -6 dBFS for the circuit's set against 87.2 dB for the rounded one, so the margin
-costs 2.4 dB, less than the 6 dB that the doubled weight alone would give. The price in
-area is a spread of 8 instead of 4.
+weight of the shaped stage-2 error in y. With no other non-ideality ``make model-sndr``
+reads 85.3 dB at -6 dBFS for the circuit's set against 89.1 dB for the rounded one, so the
+margin costs about 4 dB, less than the 6 dB that the doubled weight alone would give. Note
+that these ideal figures move by about 0.5 dB with the fourth digit of the amplitude (85.0 dB
+to 85.5 dB for the circuit's set from 0.4999 FS to 0.502 FS), as a single-bit loop's
+pattern noise does. The price in area is a spread of 8 instead of 4.
 
 .. image:: plots/histograms.png
 

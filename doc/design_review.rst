@@ -63,9 +63,9 @@ it. Where the covering run is later work, it says so.
      - The stage-2 x1 path must hold its gain error within 1%.
      - Row stage2_x1_path: the stage-2 fit of modulator_dc holds the x1 gain over the
        v2 feedback gain at 2 within 1% at the four corners. The ideal model at -6 dBFS
-       reads 84.9 dB, 84.0 dB with a2 1% high and 76.7 dB with a2 10% high (the model
-       run alone with +a2=0.505 and +a2=0.55). The sndr row holds the fitted
-       coefficients of each corner.
+       (+amplitude=0.5011872336) reads 85.3 dB, 84.8 dB with a2 1% high
+       (+a2=0.505) and 76.7 dB with a2 10% high (+a2=0.55). The sndr row holds the
+       fitted coefficients of each corner.
    * - R6
      - Whole-circuit benches at four corners plus faults exceed the 30-minute CI.
      - blocking CI

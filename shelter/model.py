@@ -12,7 +12,7 @@ import numpy as np
 from .clock import read_codes
 from .decode import decode
 from .ratios import sequence_samples
-from .spectrum import sndr_db
+from .spectrum import BAND, DC_BINS, RATE, sndr_db
 from .stages import fit_stage1, fit_stage2
 from .wave import WaveError, read_wave
 
@@ -176,12 +176,12 @@ def ota_noise_v2(white_nv, loop_mhz):
     return (white_nv * 1e-9) ** 2 * math.pi / 2 * loop_mhz * 1e6
 
 
-def in_band_noise(parameters, rate=2.56e6, band=10e3, clocks=RECORD_CLOCKS):
+def in_band_noise(parameters, clocks=RECORD_CLOCKS):
     """Input-referred noise power in band, full scale squared: the white part's share of
     fs/2, and K/f from the record's lowest measured bin to the band edge."""
-    lowest = 3 * rate / clocks
-    return (parameters["noise1"] ** 2 * 2 * band / rate
-            + parameters["flicker1"] * math.log(band / lowest))
+    lowest = DC_BINS * RATE / clocks
+    return (parameters["noise1"] ** 2 * 2 * BAND / RATE
+            + parameters["flicker1"] * math.log(BAND / lowest))
 
 
 def model_parameters(measured, celsius):
@@ -314,11 +314,17 @@ def read_parameters(path):
     return parameters
 
 
-def sndr_bench():
+def corner_parameters():
+    """The block figures and the model's parameters at signoff's corner and sample."""
     folder, header, netlist, celsius = environment()
     measured = measure_blocks(folder, header, netlist)
     parameters = model_parameters(measured, celsius)
     write_parameters(Path(folder) / "parameters.txt", parameters)
+    return folder, header, netlist, measured, parameters
+
+
+def sndr_bench():
+    folder, _, _, measured, parameters = corner_parameters()
     program = compile_model(folder)
     record = run_model(program, Path(folder) / "record.txt", {**parameters, **sine_run()})
     print_figures(measured)
@@ -331,10 +337,7 @@ def sndr_bench():
 
 
 def agreement_bench():
-    folder, header, netlist, celsius = environment()
-    measured = measure_blocks(folder, header, netlist)
-    parameters = model_parameters(measured, celsius)
-    write_parameters(Path(folder) / "parameters.txt", parameters)
+    folder, header, netlist, _, parameters = corner_parameters()
 
     deck, needed = TRANSISTOR_DECK
     _, work = simulate("modulator_dc", deck, needed, folder, header, netlist)
@@ -378,9 +381,9 @@ def spread(coefficients):
                                                 coefficients["b2"]))
 
 
-def histogram_lines(name, values, edges=np.linspace(-1.0, 1.0, 21)):
+def histogram_lines(title, values, edges=np.linspace(-1.0, 1.0, 21)):
     counts, _ = np.histogram(values, bins=edges)
-    lines = [f"{name} histogram, {len(values)} clocks, peak |{name}| = {np.abs(values).max():.4f}"]
+    lines = [f"{title}, {len(values)} clocks, peak {np.abs(values).max():.4f}"]
     for low, high, count in zip(edges[:-1], edges[1:], counts):
         lines.append(f"  {low:+.1f} to {high:+.1f}  {count:6d}  {'#' * int(60 * count / counts.max())}")
     return lines
@@ -425,8 +428,7 @@ def study(parameters, folder):
               f"at {SINE_DBFS:.0f} dBFS")
     for name, run in [("rounded", rounded), ("circuit", circuit)]:
         for state in ("x1", "x2"):
-            print("\n".join(histogram_lines(f"{state}", run[state])).replace(
-                f"{state} histogram", f"{state} histogram ({name})", 1))
+            print("\n".join(histogram_lines(f"{state} histogram ({name})", run[state])))
 
 
 def main(arguments=None):
