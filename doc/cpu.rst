@@ -96,8 +96,9 @@ The whole .ci/run took 33.3 minutes of wall time, over the 30 minutes aimed at f
 cores. apt, the Python environment, the tests, the drawing of integ1 and
 ``signoff run signoff/integ1.toml`` (DRC, LVS, extraction and integ1_step at four corners)
 took about 2.5 minutes, the specification rows of the modulator 28.5 minutes and its
-planted faults 2.5 minutes. A clean-clone run of commit d261955, whose changes since are
-documents and the model's record reader, took 35.6 minutes and gave the same figures. The
+planted faults 2.5 minutes. Clean-clone runs of commits d261955 and e382ed2, which tidy
+the model bench's code and change documents, took 35.6 minutes each and gave the same
+figures. The
 modulator's runs add up to about 217 CPU minutes, so the check is bound by the sum of CPU
 time, not by its longest run (wakeup at ss_cold, 15 minutes). A 2-core machine would need
 about four times the wall time.

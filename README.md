@@ -24,8 +24,8 @@ average of 192 samples of y after the 64 wake clocks.
 ## Results
 
 The figures below come from one `signoff run signoff/modulator.toml` in a clean clone
-(the .ci/run check of commit 2b702ef; later commits change documents, the model record
-reader that the plot script now shares, and one unused argument) at the four corners of
+(the .ci/run check of commit 2b702ef; the check of e382ed2, after documents and a tidier
+model bench, gave the same figures) at the four corners of
 the specification: tt (1.8 V, 27 °C), ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C)
 and ff_hot (1.98 V, 125 °C), the slow corners with resistors and capacitors high and
 ff_hot with them low.
