@@ -98,10 +98,9 @@ cores. apt, the Python environment, the tests, the drawing of integ1 and
 took about 2.5 minutes, the specification rows of the modulator 28.5 minutes and its
 planted faults 2.5 minutes. Clean-clone runs of commits d261955 and e382ed2, which tidy
 the model bench's code and change documents, took 35.6 minutes each and gave the same
-figures. The
-modulator's runs add up to about 217 CPU minutes, so the check is bound by the sum of CPU
-time, not by its longest run (wakeup at ss_cold, 15 minutes). A 2-core machine would need
-about four times the wall time.
+figures. The modulator's runs add up to about 217 CPU minutes, so the check is bound by the
+sum of CPU time, not by its longest run (wakeup at ss_cold, 15 minutes). A 2-core machine
+would need about four times the wall time.
 
 This step added about 72 CPU minutes: the agreement bench's four runs (43 minutes), of
 which the 256-clock run of the whole circuit repeats modulator_dc because benches share no
