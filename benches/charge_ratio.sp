@@ -30,31 +30,25 @@ VRST rst_source 0 PWL(0 0 {twake} 0 {twake+1n} {vdd} {twake+6*tclk} {vdd} {twake
 RRST rst_source rst 50
 
 * BOTH STAGES
-XBIAS ibias pd vbp vbpc vbnc vbn vcmi vdd 0 bias
-XCLK clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd 0 clkgen
-XINT1 vinp vinn x1p x1n vrefp vrefn vcm vcmi v1 v1b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd 0 integ1
-XQ1 x1p x1n pc v1 v1b vdd 0 comparator
-XINT2 x1p x1n x2p x2n vrefp vrefn vcm vcmi v1 v1b v2 v2b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd 0 integ2
-XQ2 x2p x2n pc v2 v2b vdd 0 comparator
-
-* ROUTE TO STAGE 2
-CWX1P x1p 0 25f
-CWX1N x1n 0 25f
+XDUT vinp vinn vrefp vrefn vcm ibias clk pd rst v1 v2 vdd 0 modulator
 .include $ROOT/circuit/integ1.sp
 .include $ROOT/circuit/integ2.sp
+.include $ROOT/circuit/modulator.sp
 * At the default trtol of 7 alone a regenerated comparator swapped its held decision across a
 * long time step, so the step is held short while pc is high, as in the whole-circuit decks.
 .include $ROOT/benches/step_control.inc
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)
-* ngspice caps the time step at the print step. A 5 ns print step, as in the whole-circuit
-* decks, takes a third of the run time of a 1 ns one. At tt the product moves by 0.01%; at the
-* crossings 0.5 ns, 1 ns and 5 ns scatter it by up to 0.15% with no trend toward the short step.
+save v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+* ngspice caps the time step at the print step, as in the whole-circuit decks.
 tran 5n 9.5u
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) v(x1p) v(x1n) v(x2p) v(x2n)
+wrdata wave.txt v(clk) v(pd) v(rst) v(vdd) v(v1) v(v2) x1p x1n x2p x2n
 .endc
 .end

@@ -13,21 +13,19 @@ rclk clksrc clk 50
 vpd pdsrc 0 pwl(0 {vdd} 200n {vdd} 201n 0 {6.5*period} 0 {6.5*period+1n} {vdd})
 rpd pdsrc pd 1k
 
-xdut clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss clkgen
+xdut clk pd p1 p1b p1e p2 p2b p2e pc vdd vss clkgen
 
 * PHASE LOADS
 cp1 p1 vss 0.4p
 cp1b p1b vss 0.4p
 cp1e p1e vss 0.4p
-cp1eb p1eb vss 0.4p
 cp2 p2 vss 0.4p
 cp2b p2b vss 0.4p
 cp2e p2e vss 0.4p
-cp2eb p2eb vss 0.4p
 cpc pc vss 0.4p
 
 .control
-tran 20p 4296.875n
+tran 100p 4296.875n
 let supply = v(vdd)
 let half = supply[0] / 2
 let low = supply[0] / 10
@@ -40,13 +38,11 @@ let missed = 0
 let f1 = v(p1)
 let f1 = f1 + (v(p1e) - f1) * (v(p1e) gt f1)
 let f1 = f1 + (supply - v(p1b) - f1) * (supply - v(p1b) gt f1)
-let f1 = f1 + (supply - v(p1eb) - f1) * (supply - v(p1eb) gt f1)
 let f2 = v(p2)
 let f2 = f2 + (v(p2e) - f2) * (v(p2e) gt f2)
 let f2 = f2 + (supply - v(p2b) - f2) * (supply - v(p2b) gt f2)
-let f2 = f2 + (supply - v(p2eb) - f2) * (supply - v(p2eb) gt f2)
-let e1 = v(p1e) + (supply - v(p1eb) - v(p1e)) * (supply - v(p1eb) gt v(p1e))
-let e2 = v(p2e) + (supply - v(p2eb) - v(p2e)) * (supply - v(p2eb) gt v(p2e))
+let e1 = v(p1e)
+let e2 = v(p2e)
 let l1 = v(p1) + (supply - v(p1b) - v(p1)) * (supply - v(p1b) lt v(p1))
 let l2 = v(p2) + (supply - v(p2b) - v(p2)) * (supply - v(p2b) lt v(p2))
 
@@ -131,7 +127,7 @@ echo "pc_before_p1_ns = $&pc_before_p1_ns"
 * OUTPUT EDGES IN CLOCK 3
 let edge = 0
 let start = 3 * period - 10n
-foreach node p1 p1b p1e p1eb p2 p2b p2e p2eb pc
+foreach node p1 p1b p1e p2 p2b p2e pc
   let trise = -1
   let tfall = -1
   meas tran trise trig v($node) val=$&low rise=1 td=$&start targ v($node) val=$&high rise=1 td=$&start
@@ -169,7 +165,7 @@ foreach node p1e p2 p2e pc
   let phases = phases + (v($node) - phases) * (v($node) gt phases)
 end
 let complements = v(p1b)
-foreach node p1eb p2b p2eb
+foreach node p2b
   let complements = complements + (v($node) - complements) * (v($node) lt complements)
 end
 meas tran upper max phases from=$&pdstart to=$&pdend

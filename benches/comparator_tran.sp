@@ -63,15 +63,13 @@ cqb qb vss 20f
 * modulator. The twin sees the input reversed and loads pc like the stage-2 comparator.
 vpd pdsrc 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 rpd pdsrc pd 1k
-xclkgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vddpulse vss clkgen
+xclkgen clk pd p1 p1b p1e p2 p2b p2e pc vddpulse vss clkgen
 cp1 p1 vss 0.4p
 cp1b p1b vss 0.4p
 cp1e p1e vss 0.4p
-cp1eb p1eb vss 0.4p
 cp2 p2 vss 0.4p
 cp2b p2b vss 0.4p
 cp2e p2e vss 0.4p
-cp2eb p2eb vss 0.4p
 cwpc pc vss 20f $ route to both comparators
 
 rpulsep srcp pulsep 1k
@@ -122,6 +120,8 @@ while cycle le 8
   let look = edge + 50n
   let later = edge + period / 2 - 5n
   let held = edge + period - 1n
+  * A measure that fails keeps the -1 set here. A low output can read a few nV below zero, so
+  * only a value below -0.5 counts as missed.
   let tq = -1
   let qlevel = -1
   let kickpeak = -1
@@ -142,10 +142,10 @@ while cycle le 8
   meas tran pulseheld find v(qpulse) at=$&held
   meas tran twinlevel find v(qtwin) at=$&look
   meas tran twinheld find v(qtwin) at=$&held
-  if tq < 0 | qlevel < 0 | kickpeak < 0
+  if tq < -0.5 | qlevel < -0.5 | kickpeak < -0.5
     let missed = missed + 1
   end
-  if tpc < 0 | tqpulse < 0 | pulselevel < 0 | pulseheld < 0 | twinlevel < 0 | twinheld < 0
+  if tpc < -0.5 | tqpulse < -0.5 | pulselevel < -0.5 | pulseheld < -0.5 | twinlevel < -0.5 | twinheld < -0.5
     let missed = missed + 1
   end
   let index = cycle - 1

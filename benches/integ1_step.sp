@@ -36,7 +36,7 @@ RRST rst_source rst 50
 
 * FIRST STAGE WITH ITS REAL LOADS
 XBIAS ibias pd vbp vbpc vbnc vbn vcmi vdd 0 bias
-XCLK clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd 0 clkgen
+XCLK clk pd p1 p1b p1e p2 p2b p2e pc vdd 0 clkgen
 XINT1 vinp vinn x1p x1n vrefp vrefn vcm vcmi v1 v1b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd 0 integ1
 XQ1 x1p x1n pc q1 q1b vdd 0 comparator
 XINT2 x1p x1n x2p x2n vrefp vrefn vcm vcmi v1 v1b q2 q2b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd 0 integ2
@@ -64,7 +64,7 @@ CWX1N x1n 0 25f
 set num_threads=1
 option reltol=1e-4
 save v(clk) v(x1p) v(x1n) v(p2)
-tran 0.5n 5.8u
+tran 2n 5.8u
 let x1d = v(x1p) - v(x1n)
 set wr_singlescale
 set wr_vecnames

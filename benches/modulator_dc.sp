@@ -8,6 +8,8 @@ modulator_dc: whole modulator on transistors, DC input, 256 clocks from wake-up
 .control
 set num_threads=1
 * trtol 7 in place of the 1 that the combiner's XSPICE devices would set (step_control.inc).
+* ngspice takes the 5 ns print step as the largest time step. With 20 ns, stage-2 decisions on
+* x2 up to 48 mV from zero went the wrong way at ss_cold.
 set xtrtol=7
 save v(clk) v(pd) v(vdd) v(y0) v(y1) v(y2) v(y3) v(v1) v(v2) i(VDD)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.pc) v(xdut.p1e) v(xdut.p2)

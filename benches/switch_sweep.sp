@@ -42,6 +42,11 @@ vstg drive outtg 0
 xtgn outtg vdd intg vss sky130_fd_pr__nfet_01v8 W={wtgn} L=0.15 ad={0.29*wtgn} as={0.29*wtgn} pd={2*wtgn+0.58} ps={2*wtgn+0.58}
 xtgp outtg vss intg vdd sky130_fd_pr__pfet_01v8 W={wtgp} L=0.15 ad={0.29*wtgp} as={0.29*wtgp} pd={2*wtgp+0.58} ps={2*wtgp+0.58}
 
+* The terminal pairs peak for a few hundred picoseconds at each edge. At the default tolerances
+* the 1 ns step missed those peaks and read the boosted pairs 75 mV low at ss_cold. With these
+* tolerances every pair figure lies within 3 mV of a run with a 5 ps step limit.
+.options reltol=1e-4 trtol=1
+
 .control
 tran 1n 3200n
 
@@ -102,6 +107,17 @@ let pair = pair + (abs(vguard - vbottom) - pair) * (abs(vguard - vbottom) gt pai
 let pair = pair + (abs(vonb - vsup) - pair) * (abs(vonb - vsup) gt pair)
 let vmax_pair_v = vecmax(pair)
 echo "vmax_pair_v = $&vmax_pair_v"
+
+* BOOSTED PAIRS AGAINST VDD
+* Pairs that carry the boost voltage or the input level rather than a logic level. The figure is
+* the largest of them less the corner's vdd, so it is negative where the row is met.
+let boosted = abs(vgate - vin)
+let boosted = boosted + (abs(vgate - vout) - boosted) * (abs(vgate - vout) gt boosted)
+let boosted = boosted + (abs(vgate - vbottom) - boosted) * (abs(vgate - vbottom) gt boosted)
+let boosted = boosted + (abs(vtop - vsup) - boosted) * (abs(vtop - vsup) gt boosted)
+let boosted = boosted + (abs(vpgate - vtop) - boosted) * (abs(vpgate - vtop) gt boosted)
+let boosted_pair_over_vdd_v = vecmax(boosted - vsup)
+echo "boosted_pair_over_vdd_v = $&boosted_pair_over_vdd_v"
 
 * Gate and drains to bulk. The boosted gate lies above vdd over an inverted channel, and the
 * discharge drain junction is reverse biased by the same amount.

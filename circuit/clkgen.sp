@@ -1,4 +1,4 @@
-.subckt clkgen clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss
+.subckt clkgen clk pd p1 p1b p1e p2 p2b p2e pc vdd vss
 
 * CLOCK INPUT
 * The power-down gate comes first so that a running clk moves no internal node while pd is high.
@@ -37,10 +37,6 @@ xprep1en p1en early1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 xprep1ep p1en early1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the NMOS at L = 0.25 for equal edges
 xdrvp1en p1e p1en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF in under 1 ns at ss_cold
 xdrvp1ep p1e p1en vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal edges, L = 0.25 since L = 0.15 leaks 0.2 uA per um at ff_hot
-xprep1ebn p1enb p1en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a quarter of the output stage
-xprep1ebp p1enb p1en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the NMOS at L = 0.25 for equal edges
-xdrvp1ebn p1eb p1enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF in under 1 ns at ss_cold
-xdrvp1ebp p1eb p1enb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal edges, L = 0.25 since L = 0.15 leaks 0.2 uA per um at ff_hot
 xprep1n p1n late1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a quarter of the output stage
 xprep1p p1n late1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the NMOS at L = 0.25 for equal edges
 xdrvp1n p1 p1n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF in under 1 ns at ss_cold
@@ -78,10 +74,6 @@ xprep2en p2en early2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 xprep2ep p2en early2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the NMOS at L = 0.25 for equal edges
 xdrvp2en p2e p2en vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF in under 1 ns at ss_cold
 xdrvp2ep p2e p2en vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal edges, L = 0.25 since L = 0.15 leaks 0.2 uA per um at ff_hot
-xprep2ebn p2enb p2en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a quarter of the output stage
-xprep2ebp p2enb p2en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the NMOS at L = 0.25 for equal edges
-xdrvp2ebn p2eb p2enb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF in under 1 ns at ss_cold
-xdrvp2ebp p2eb p2enb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal edges, L = 0.25 since L = 0.15 leaks 0.2 uA per um at ff_hot
 xprep2n p2n late2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about a quarter of the output stage
 xprep2p p2n late2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four times the NMOS at L = 0.25 for equal edges
 xdrvp2n p2 p2n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.4 pF in under 1 ns at ss_cold

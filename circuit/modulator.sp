@@ -2,7 +2,7 @@
 
 * BIAS AND CLOCKS
 XBIAS ibias pd vbp vbpc vbnc vbn vcmi vdd vss bias
-XCLK clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb pc vdd vss clkgen
+XCLK clk pd p1 p1b p1e p2 p2b p2e pc vdd vss clkgen
 
 * STAGE 1
 XINT1 vinp vinn x1p x1n vrefp vrefn vcm vcmi v1 v1b p1 p1b p1e p2 p2b p2e rst vbp vbpc vbnc vbn vdd vss integ1

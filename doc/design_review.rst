@@ -217,3 +217,72 @@ ss_cold run node by node, and ran the product code on made-up records.
        directory and with no SPEF. ``make logic`` and combiner_flow: 182.768 ns setup
        slack (ss_100C_1v60), 0.1065 ns hold slack (ff_n40C_1v95) and 0 route
        violations, from the routed layout with its extracted SPEF.
+
+Review of the first release
+---------------------------
+
+A third review ran .ci/run of the first release in a clean clone on a slower machine,
+read the netlists, waveforms and model, and tried the README as a new user would. The
+cases below are those taken in this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T8
+     - The powerdown bench started from an operating point with both comparator SR
+       latches at mid-rail (259 uA at ff_hot). Its 0.026 uA figure held only because the
+       integration's ringing tipped the latches before the 0.78 us window.
+     - blocking powerdown_current
+     - The bench wakes the modulator as a host does (pd falls, 8 clocks of reset, 8 of
+       conversion), raises pd again and averages the supply current over 8 whole clocks
+       from 8.75 clocks after pd rises. The starting point holds the latch nodes at one
+       state, and a run whose latch nodes lie less than 90% of vdd apart fails.
+     - Row powerdown_current on powerdown at ff_hot. Run once at tt, ss_hot and ss_cold
+       as well: 0.0019, 0.055 and 0.0005 uA. The integrator levels that wakeup starts
+       from are unchanged.
+   * - T12
+     - The whole check took 2 h 07 min on an 8-core machine 3.6 times slower per run
+       than the one that recorded its CPU time, past the 120 minutes in which CI must
+       finish. The 256-clock whole-circuit run cost 618 s to 652 s on the recording
+       machine.
+     - blocking CI on slower machines
+     - See doc/cpu.rst. The charge-ratio deck runs once a sample, inside the model bench.
+       integ1_step and clkgen_tran print less often, and the clock generator lost its two
+       unused drivers. The whole-circuit decks keep their step control, because every
+       cheaper one tried turned comparator decisions (doc/failures.rst). The 256-clock
+       run is not yet at a third of its cost, and the whole check not yet within 100
+       CPU minutes.
+     - doc/cpu.rst, from the clean-clone .ci/run of this step. Listed in signoff/pending
+       as cpu_budget.
+   * - T14
+     - At +0.25 FS the model and the transistors settle into the same repeating y
+       pattern, so model_agreement and dc_error read exactly 0, and an input gain or leak
+       error inside the dead zone around that input cannot be seen.
+     - blocking model_agreement
+     - The agreement bench runs the whole circuit and the model at -0.382 FS, set by
+       replacing the deck's vin_fs, and prints both decodes and their difference to five
+       digits. The run also counts its quantizer decisions. modulator_dc stays at
+       +0.25 FS, so the agreement run gives a second DC point on transistors.
+     - Row model_agreement at the four corners, rows agreement_quantizer_against_x and
+       agreement_quantizer_held. tests/test_model.py shows that at -0.382 FS y does not
+       repeat within the decode and that a 1.5% input gain error between circuit and
+       model exceeds 0.5 %FS, which it does not at +0.25 FS.
+   * - T15
+     - Row bootstrap_stress holds every bootstrap pair to 1.98 V, the supply at ff_hot.
+       Every pair above it is a logic pair kicked past a rail at an edge, as in any CMOS
+       gate, and the 1 ns step of switch_sweep read those peaks low.
+     - blocking a release
+     - switch_sweep resolves the edges (reltol 1e-4, trtol 1). The row is recorded out of
+       reach on three attempts (signoff/records). Row bootstrap_boosted_pairs holds the
+       pairs that the boost itself stresses (gate to in, out and bottom, top to vdd,
+       pgate to top) to the corner's vdd.
+     - switch_sweep at the four corners. bootstrap_stress 2.004 V at ff_hot, open and out
+       of reach. bootstrap_boosted_pairs -0.053, -0.008, +0.011 and -0.124 V at tt,
+       ss_hot, ss_cold and ff_hot, open at ss_cold. ``signoff run --release`` on a
+       scratch configuration shows the first row open and out of reach.

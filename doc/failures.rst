@@ -25,28 +25,38 @@ Bootstrapped switch
   first cut wrote ``xboost bottom top``, which put the met3 plate and its substrate
   parasitic on the boosted node. Fix: ``xboost top bottom``. The terminal-pair figure
   at ff_hot did not move (1.987 V).
-- **Terminal pairs a few mV past vdd (open).** The bootstrap_stress row holds every
-  device pair to 1.98 V, which at ff_hot is the supply itself. In switch_sweep at
-  ff_hot the pairs that exceed it are logic-level ones at the turn-on edge: onb
-  falling injects the channel charge of xbottom, xguarddown and xguardup into bottom,
-  guard and the gate, which rest at vss through a few kohm, while on rising lifts
-  pgate above its rest at vdd. Three attempts are recorded:
+- **Terminal pairs read between time points.** switch_sweep ran at the default
+  tolerances with a 1 ns step, and the terminal pairs peak for a few hundred
+  picoseconds at each edge. bootstrap_stress read 1.987 V at ff_hot against 2.004 V
+  with the edges resolved, and the boosted pairs read 75 mV low at ss_cold. Fix: the
+  bench runs at reltol 1e-4 and trtol 1, within 3 mV of a run with a 5 ps step limit.
+- **Terminal pairs past vdd (out of reach).** The bootstrap_stress row holds every
+  device pair to 1.98 V, which at ff_hot is the supply itself. With the edges resolved
+  the first cut reads 2.0037 V, gate to vdd at the turn-on edge: the falling onb puts
+  the channel charge of xbottom, xguarddown and xguardup into bottom, guard and the
+  gate, which rest at vss through a few kohm, and the gate dips 24 mV below vss. Three
+  attempts are recorded in signoff/records:
 
-  * the first cut, 1.987 V;
-  * the boost capacitor turned the right way up, 1.987 V (1.987 V also at ff, 1.98 V,
-    -40 C);
-  * charge-cancelling dummies on pgate (a PMOS gated by onb) and on guard (an NMOS
-    gated by on), 1.9854 V, and with xguardup at L = 0.15 as well, 1.9828 V. With
-    reltol 1e-4 the same cases read 2.0016 V (first cut) and 1.9837 V, so the edge
-    kicks are real and the dummies remove most of them. The short pull-up leaks about
-    90 nA a bootstrap at ff_hot in power-down, 18 bootstraps would spend a third of the
-    5 uA power-down budget, and with xguardup at L = 0.25 the pair still reads
-    1.990 V, so neither change was kept.
+  * the first cut, 2.0037 V;
+  * the boost capacitor turned the right way up, 2.0037 V, since the kit's MIM model
+    is a bare capacitor and the schematic cannot tell the two orientations apart;
+  * charge-cancelling dummies on pgate and guard with a short xguardup, 1.9837 V,
+    not kept because the short pull-up leaks about 90 nA a bootstrap at ff_hot in
+    power-down.
 
-  The bench's own onb drive, through 50 ohm, dips 10 uV below vss when on rises, so
-  the pairs of xbottom reach 1.98001 V whatever the bootstrap does. A limit equal to
-  the supply leaves no room for the charge of any switching edge, and the row stays
-  unmet with its best figure.
+  Plain gates pass the same limit at the same edge: through 50 ohm and a 1 ns edge at
+  ff_hot the clock-driver inverter reaches 1.9925 V, nand2 1.998 V and nor2 1.999 V,
+  and at ss_cold they pass their 1.62 V supply by up to 133 mV. A limit equal to the
+  supply leaves no room for the charge of any switching edge, so the row is recorded
+  out of reach, and row bootstrap_boosted_pairs holds the pairs that the boost itself
+  stresses to the corner's vdd.
+- **Boosted pairs past vdd at ss_cold (open).** bootstrap_boosted_pairs reads +11 mV
+  at ss_cold. At turn-off, xbottom pulls the bottom plate to vss before the gate has
+  discharged, and the top plate and gate follow only by the capacitor's share of the
+  gate node (92%), so gate to bottom grows by about 8% of the input level, 0.12 V at
+  1.5 V, and the edge adds 20 mV. With xbottom at 0.42 um the figure is -52 mV at
+  ss_cold, but turn-off slows from 0.40-0.53 ns to 0.81-1.38 ns and the drawn integ1
+  changes, so the change waits for the redrawn integrator.
 
 Clock generator
 ---------------
@@ -172,6 +182,35 @@ Whole modulator
   that moves the virtual grounds from their clamp at vcmi to the level that the
   OTA's offset sets, and the fit traded it against the x1 gain. Fix: the record
   starts one clock after release. The same samples then read 1.998 to 2.001.
+
+- **Power-down bench from metastable latches.** The powerdown bench started from the
+  operating point with pd high, where ngspice put both comparator SR latches at
+  mid-rail, drawing 259 uA at ff_hot. The 0.026 uA figure held only because the
+  integration's ringing tipped the latches before the 0.78 us window. Fix: the starting
+  point holds the latches in a real state, and the bench wakes the modulator as a host
+  does. pd rises again after 16 clocks, and the current is averaged over 8 whole clocks
+  from 8.75 clocks later. A run whose latch nodes lie less than 90% of vdd apart fails.
+- **Agreement point that could not fail.** At +0.25 FS the model and the transistor loop
+  both settle into a y pattern of 32 clocks whose triangular average is exactly 0.25, so
+  model_agreement read 0 at every corner, and input errors within about 1e-4 FS left the
+  decode unchanged. Fix: the agreement bench runs at -0.382 FS, where y does not repeat
+  within the decode and a 1.5% input gain error between circuit and model exceeds the
+  0.5 %FS limit.
+- **Longer time steps turned comparator decisions.** Three ways of running the
+  whole-circuit decks with fewer time points kept every figure but the decision counts.
+  A 20 ns print step (ngspice's largest step) gave 2 stage-2 decisions against x2 = 16 mV
+  and 24 mV in 90 clocks at ss_cold. A 1 ns sine on a capacitor, gated by pc, held the
+  step under 0.27 ns while pc was high in place of the breakpoints of step_control.inc
+  and gave 4 (ss_cold) and 8 (tt) wrong decisions in 256 clocks, and 7 and 9 with a
+  0.5 ns sine, so the short steps before pc rises matter as well. trtol 15 with the
+  breakpoints gave 8 in 90 clocks at ss_cold. Bypass of unchanged devices gave 21 and 15
+  in 256 clocks, most of them stage-1 decisions at x1 = 5.3 mV to 6.8 mV. Fix: none of
+  them was kept. The decks keep the breakpoints, trtol 7 and the 5 ns print step.
+- **A low comparator output counted as a missed measure.** With the clock generator's
+  unused p1eb and p2eb drivers removed, comparator_tran printed missed_measures = 1 at
+  tt: its twin output read -4.3 nV, and the bench took any negative value for the -1 of
+  a measure that found nothing. Fix: only a value below -0.5 counts as missed, and rows
+  clkgen_measures and comparator_measures now hold both benches' counts to 0.
 
 First integrator layout
 -----------------------

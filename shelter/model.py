@@ -11,9 +11,9 @@ import numpy as np
 
 from .clock import read_codes
 from .decode import decode
-from .ratios import sequence_samples
+from .ratios import ratios, sequence_samples
 from .spectrum import BAND, DC_BINS, RATE, sndr_db
-from .stages import fit_stage1, fit_stage2
+from .stages import decision_figures, fit_stage1, fit_stage2
 from .wave import WaveError, read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +25,7 @@ P2_NS = 190.0               # half a clock less the non-overlap gaps
 RECORD_CLOCKS = 65536
 SINE_CYCLES = 67            # 2.62 kHz, so the second and third harmonics fall in band
 SINE_DBFS = -6.0
-AGREEMENT_INPUT_FS = 0.25
+AGREEMENT_INPUT_FS = -0.382   # y does not repeat within the decode, unlike at +0.25 FS
 AGREEMENT_CLOCKS = 256
 
 # BLOCK DECKS
@@ -41,12 +41,14 @@ BLOCK_DECKS = {
     "charge_ratio": ("benches/charge_ratio.sp", []),
 }
 TRANSISTOR_DECK = ("benches/modulator_dc.sp", [])
+INPUT_PARAMETER = "vin_fs"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error\b|.*\berror:)", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 SIMULATOR_IMAGE = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
+PARAMETER_LINE = re.compile(r"^\s*\.param\s", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -55,11 +57,12 @@ class BenchError(RuntimeError):
 
 # DECKS
 
-def compose(deck, header, netlist, root=ROOT):
+def compose(deck, header, netlist, root=ROOT, parameters=None):
     """A deck with the corner's header and the cells ahead of its body.
 
     Includes under $ROOT are read in, because ngspice does not expand $ROOT, and a
-    cell that the netlist defines is not read a second time from circuit/.
+    cell that the netlist defines is not read a second time from circuit/. Each of
+    parameters replaces the value of the one .param assignment of its name.
     """
     defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
 
@@ -77,7 +80,27 @@ def compose(deck, header, netlist, root=ROOT):
         return lines
 
     title, *rest = body(root / deck)
+    rest = set_parameters(rest, parameters or {}, deck)
     return "\n".join([title, f".include {header}", f".include {netlist}", *rest]) + "\n"
+
+
+def set_parameters(lines, values, deck):
+    """Lines with each named .param assignment given a new value.
+
+    A name that no .param line sets, or that two set, raises, so that a deck
+    edited under the bench cannot quietly run at its own value.
+    """
+    lines = list(lines)
+    for name, value in values.items():
+        assignment = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s,]+", re.IGNORECASE)
+        found = [(index, match) for index, line in enumerate(lines) if PARAMETER_LINE.match(line)
+                 for match in assignment.finditer(line)]
+        if len(found) != 1:
+            raise BenchError(f"{deck}: {len(found)} .param assignments of {name}, expected one")
+        index, match = found[0]
+        line = lines[index]
+        lines[index] = f"{line[:match.start()]}{name}={value:.10g}{line[match.end():]}"
+    return lines
 
 
 def local_images(text, work):
@@ -111,13 +134,14 @@ def figures(text):
     return found
 
 
-def simulate(name, deck, needed, folder, header, netlist):
+def simulate(name, deck, needed, folder, header, netlist, parameters=None):
     """Run one deck in folder/name and return its figures."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     work = Path(folder) / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(local_images(compose(deck, header, netlist), work))
+    text = compose(deck, header, netlist, parameters=parameters)
+    (work / "run.sp").write_text(local_images(text, work))
     with open(work / "run.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
@@ -136,12 +160,21 @@ def simulate(name, deck, needed, folder, header, netlist):
     return {figure: found[figure] for figure in needed}, work
 
 
-def coefficients(wave):
+def coefficients(x1, x2, v1, v2):
     """Stage coefficients fitted over the charge-ratio record, the reference being 1 V."""
-    x1, x2, v1, v2 = sequence_samples(wave)
     stage1 = -fit_stage1(x1, v1)
     x1_gain, v1_gain, v2_gain = fit_stage2(x1, x2, v1, v2)
     return {"fit_b1": stage1, "fit_a2": x1_gain, "fit_d2": -v1_gain, "fit_b2": -v2_gain}
+
+
+def charge_ratio_figures(wave):
+    """The model's coefficients and the capacitor ratios of the charge-ratio record.
+
+    The ratios are those that python3 -m shelter.ratios prints for the same deck, so
+    row e1_product_mismatch can read them here without a second run of each sample.
+    """
+    samples = sequence_samples(wave)
+    return {**coefficients(*samples), **ratios(*samples)}
 
 
 def measure_blocks(folder, header, netlist):
@@ -150,7 +183,7 @@ def measure_blocks(folder, header, netlist):
         found, work = simulate(name, deck, needed, folder, header, netlist)
         measured.update(found)
         if name == "charge_ratio":
-            measured.update(coefficients(read_wave(work / "wave.txt")))
+            measured.update(charge_ratio_figures(read_wave(work / "wave.txt")))
     return measured
 
 
@@ -288,9 +321,21 @@ def environment():
         raise BenchError(f"SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number") from None
 
 
-def print_figures(values):
+def print_figures(values, style=".6g"):
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:{style}}")
+
+
+def merged(*groups):
+    """One dict of figures; a name in two groups raises, because signoff judges every
+    value printed under a name and a row would read the wrong one."""
+    figures = {}
+    for group in groups:
+        repeated = sorted(set(figures) & set(group))
+        if repeated:
+            raise BenchError(f"figure {', '.join(repeated)} printed twice")
+        figures.update(group)
+    return figures
 
 
 def write_parameters(path, parameters):
@@ -323,35 +368,53 @@ def corner_parameters():
     return folder, header, netlist, measured, parameters
 
 
+def sndr_figures(measured, parameters, record):
+    noise = in_band_noise(parameters)
+    summary = {"x1_peak": np.abs(record["x1"]).max(), "x2_peak": np.abs(record["x2"]).max(),
+               "noise_uv": math.sqrt(noise) * FULL_SCALE_V * 1e6,
+               "noise_dr_db": 10 * math.log10(0.5 / noise), "sndr_db": sndr_db(record["y"])}
+    return merged(measured, parameters, summary)
+
+
 def sndr_bench():
     folder, _, _, measured, parameters = corner_parameters()
     program = compile_model(folder)
     record = run_model(program, Path(folder) / "record.txt", {**parameters, **sine_run()})
-    print_figures(measured)
-    print_figures(parameters)
-    noise = in_band_noise(parameters)
-    print_figures({"x1_peak": np.abs(record["x1"]).max(), "x2_peak": np.abs(record["x2"]).max(),
-                   "noise_uv": math.sqrt(noise) * FULL_SCALE_V * 1e6,
-                   "noise_dr_db": 10 * math.log10(0.5 / noise)})
-    print(f"sndr_db = {sndr_db(record['y']):.2f}")
+    print_figures(sndr_figures(measured, parameters, record))
+
+
+def dc_run(level=AGREEMENT_INPUT_FS, clocks=AGREEMENT_CLOCKS):
+    return {"clocks": clocks, "lead_clocks": 0, "amplitude": 0.0, "level": level}
+
+
+def agreement_figures(circuit_codes, model_codes):
+    """Both decodes and their difference in %FS."""
+    circuit = decode(circuit_codes)
+    model = decode(model_codes)
+    return {"circuit_fs": circuit, "model_fs": model, "diff_pct": 100 * abs(model - circuit)}
 
 
 def agreement_bench():
     folder, header, netlist, _, parameters = corner_parameters()
 
+    # TRANSISTOR RUN
+    # The whole-circuit deck runs at the agreement input in place of its own vin_fs.
     deck, needed = TRANSISTOR_DECK
-    _, work = simulate("modulator_dc", deck, needed, folder, header, netlist)
-    circuit = decode(read_codes(read_wave(work / "wave.txt")))
+    _, work = simulate("modulator_dc", deck, needed, folder, header, netlist,
+                       parameters={INPUT_PARAMETER: AGREEMENT_INPUT_FS})
+    wave = read_wave(work / "wave.txt")
+    circuit = read_codes(wave)
+    decisions = {name: int(count) for name, count in decision_figures(wave).items()}
 
+    # MODEL RUN
     program = compile_model(folder)
-    record = run_model(program, Path(folder) / "record.txt",
-                       {**parameters, "clocks": AGREEMENT_CLOCKS, "lead_clocks": 0,
-                        "amplitude": 0.0, "level": AGREEMENT_INPUT_FS})
-    model = decode(record["y"].astype(int))
+    record = run_model(program, Path(folder) / "record.txt", {**parameters, **dc_run()})
+    agreement = agreement_figures(circuit, record["y"].astype(int))
+
+    merged(parameters, decisions, agreement)
     print_figures(parameters)
-    print(f"circuit_fs = {circuit:.5f}")
-    print(f"model_fs = {model:.5f}")
-    print(f"diff_pct = {100 * abs(model - circuit):.4f}")
+    print_figures(decisions, "d")
+    print_figures(agreement, ".5f")
 
 
 # SCALING AND LEVELS

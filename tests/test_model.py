@@ -4,8 +4,12 @@ import numpy as np
 import pytest
 
 from shelter import model
-from shelter.decode import decode
+from shelter.decode import DECODE_LENGTH, DECODE_START, decode
+from shelter.ratios import ratios, sequence_samples
 from shelter.spectrum import sndr_db
+from shelter.wave import WaveError
+from synthetic import write
+from test_ratios import record as charge_record, steps as charge_steps
 
 CLOCKS = 16384
 CYCLES = 17
@@ -141,6 +145,59 @@ def test_stage2_noise_is_shaped_once(program, tmp_path):
     assert measured == pytest.approx(expected, abs=1.5)
 
 
+# AGREEMENT INPUT
+
+def repeat_clocks(codes, start=DECODE_START, length=DECODE_LENGTH):
+    """Shortest period of y that repeats at least twice within the decode, or None."""
+    window = np.asarray(codes[start:start + length])
+    for period in range(1, length // 2 + 1):
+        if np.array_equal(window[period:], window[:-period]):
+            return period
+    return None
+
+
+def dc_codes(program, tmp_path, level=model.AGREEMENT_INPUT_FS, **parameters):
+    return run(program, tmp_path, **model.dc_run(level), **parameters)["y"].astype(int)
+
+
+def test_agreement_input_does_not_repeat_within_the_decode(program, tmp_path):
+    assert repeat_clocks(dc_codes(program, tmp_path, 0.25)) == 32
+    assert repeat_clocks(dc_codes(program, tmp_path)) is None
+    assert decode(dc_codes(program, tmp_path)) == pytest.approx(-0.382, abs=1e-3)
+
+
+@pytest.mark.parametrize("change, shift_pct", [
+    ({"a1": 0.25 * 1.005}, -0.382 * 0.5), ({"a1": 0.25 * 0.995}, 0.382 * 0.5),
+    ({"offset1": 2e-3}, 0.2), ({"offset1": -2e-3}, -0.2)])
+def test_agreement_input_follows_small_gain_and_offset_errors(program, tmp_path, change, shift_pct):
+    ideal = decode(dc_codes(program, tmp_path))
+    moved = decode(dc_codes(program, tmp_path, **change))
+    assert 100 * (moved - ideal) == pytest.approx(shift_pct, abs=0.05)
+
+
+def test_input_gain_error_fails_agreement_at_the_new_input_alone(program, tmp_path):
+    # A 1.5% input-gain error between the two runs moves a -0.382 FS decode by 0.57 %FS,
+    # past the 0.5 %FS limit, and a +0.25 FS decode by 0.375 %FS, within it.
+    for level, failed in [(model.AGREEMENT_INPUT_FS, True), (0.25, False)]:
+        ideal = dc_codes(program, tmp_path, level)
+        for error in (0.015, -0.015):
+            circuit = dc_codes(program, tmp_path, level, a1=0.25 * (1 + error))
+            assert (model.agreement_figures(circuit, ideal)["diff_pct"] > 0.5) is failed
+
+
+def test_agreement_figures_of_known_codes():
+    steady = np.ones(256, dtype=int)
+    bumped = steady.copy()
+    bumped[DECODE_START + DECODE_LENGTH // 2 - 1] = 3    # the centre weight, 96 of 9312
+    figures = model.agreement_figures(steady, bumped)
+    assert figures["circuit_fs"] == pytest.approx(1.0)
+    assert figures["model_fs"] == pytest.approx(1 + 2 * 96 / 9312)
+    assert figures["diff_pct"] == pytest.approx(100 * 192 / 9312)
+    assert model.agreement_figures(bumped, steady)["diff_pct"] == pytest.approx(100 * 192 / 9312)
+    with pytest.raises(WaveError):
+        model.agreement_figures(steady[:200], steady)
+
+
 # PARAMETERS FROM THE BLOCKS
 
 MEASURED = {
@@ -218,6 +275,32 @@ def test_deck_is_composed_with_header_and_cells(tmp_path):
     assert ".subckt ota1 a b" not in lines
 
 
+def test_deck_parameter_is_replaced(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "bench.inc").write_text(
+        ".param tclk=390.625n\n.param twake={0.75*tclk} gain={2*vin_fs}\n"
+        "VINP inp 0 {0.9 + 0.5*vin_fs}\n")
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.write_text("deck title\n.param vin_fs=0.25\n.include $ROOT/benches/bench.inc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    lines = model.compose("benches/deck.sp", "h.spice", netlist, root=tmp_path,
+                          parameters={"vin_fs": -0.382}).splitlines()
+    assert lines[3] == ".param vin_fs=-0.382"
+    assert ".param twake={0.75*tclk} gain={2*vin_fs}" in lines
+    assert "VINP inp 0 {0.9 + 0.5*vin_fs}" in lines
+    assert ".param vin_fs=0.25" in model.compose("benches/deck.sp", "h.spice", netlist,
+                                                 root=tmp_path).splitlines()
+
+    with pytest.raises(model.BenchError, match="0 .param"):
+        model.compose("benches/deck.sp", "h.spice", netlist, root=tmp_path,
+                      parameters={"vin": 0.1})
+    deck.write_text("deck title\n.param vin_fs=0.25\n.param VIN_FS=0.5\n.end\n")
+    with pytest.raises(model.BenchError, match="2 .param"):
+        model.compose("benches/deck.sp", "h.spice", netlist, root=tmp_path,
+                      parameters={"vin_fs": -0.382})
+
+
 def test_cosimulation_image_is_copied_to_a_lowercase_name(tmp_path):
     image = tmp_path / "Clone" / "combiner.vvp"
     image.parent.mkdir()
@@ -257,6 +340,65 @@ def test_garbled_record_fails(tmp_path):
     path.write_text("clock u x1 x2 v1 v2 y\n0 0.5 0.1 -0.2 1 -1 -3\n1 0.5 0.2 0.1 -1 1 3\n")
     record = model.read_record(path)
     assert list(record["y"]) == [-3, 3] and list(record["x2"]) == [-0.2, 0.1]
+
+
+# CHARGE RATIOS
+
+def test_charge_ratio_figures_match_the_ratio_bench(as_wave):
+    wave = as_wave(charge_record(*charge_steps(b1=4 / 15)))
+    figures = model.charge_ratio_figures(wave)
+    assert {name: figures[name] for name in ("cs1_ci1", "cs2_cr2", "cd2_cr2", "e1_product")} \
+        == ratios(*sequence_samples(wave))
+    assert figures["e1_product"] == pytest.approx(16 / 15, abs=1e-6)
+    assert figures["cs2_cr2"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["cd2_cr2"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["fit_b1"] == pytest.approx(4 / 15, abs=1e-6)
+    assert figures["fit_a2"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["fit_d2"] == pytest.approx(0.125, abs=1e-6)
+    assert figures["fit_b2"] == pytest.approx(0.25, abs=1e-6)
+
+
+def fake_blocks(tmp_path, monkeypatch, charge_wave):
+    """Block decks that print 1 for each figure, the charge-ratio deck writing charge_wave."""
+    def simulate(name, deck, needed, folder, header, netlist, parameters=None):
+        work = tmp_path / name
+        work.mkdir(exist_ok=True)
+        if name == "charge_ratio" and charge_wave is not None:
+            write(work / "wave.txt", charge_wave)
+        return {figure: 1.0 for figure in needed}, work
+    monkeypatch.setattr(model, "simulate", simulate)
+
+
+def test_block_figures_carry_the_ratios(tmp_path, monkeypatch):
+    fake_blocks(tmp_path, monkeypatch, charge_record(*charge_steps(a2=0.25)))
+    measured = model.measure_blocks(tmp_path, "h.spice", "cells.spice")
+    assert measured["e1_product"] == pytest.approx(0.5, abs=1e-6)
+    assert measured["fit_a2"] == pytest.approx(0.25, abs=1e-6)
+    assert measured["ota1_gain_db"] == 1.0
+
+
+def test_missing_charge_ratio_wave_fails(tmp_path, monkeypatch):
+    fake_blocks(tmp_path, monkeypatch, None)
+    with pytest.raises(WaveError):
+        model.measure_blocks(tmp_path, "h.spice", "cells.spice")
+
+
+def test_model_bench_prints_each_figure_once(program, tmp_path):
+    ratio_names = {"cs1_ci1": 0.25, "cs2_cr2": 2.0, "cd2_cr2": 0.5, "e1_product": 1.0}
+    measured = {**MEASURED, **ratio_names}
+    parameters = model.model_parameters(measured, 27.0)
+    record = run(program, tmp_path, **SINE)
+    figures = model.sndr_figures(measured, parameters, record)
+    assert len(figures) == len(measured) + len(parameters) + 5
+    assert figures["e1_product"] == 1.0 and figures["sndr_db"] == sndr_db(record["y"])
+    with pytest.raises(model.BenchError, match="a1"):
+        model.sndr_figures({**measured, "a1": 0.25}, parameters, record)
+
+
+def test_repeated_figure_name_fails():
+    assert model.merged({"a": 1}, {"b": 2}) == {"a": 1, "b": 2}
+    with pytest.raises(model.BenchError, match="b, c"):
+        model.merged({"a": 1, "b": 2, "c": 3}, {"c": 4, "b": 5})
 
 
 # SCALING
