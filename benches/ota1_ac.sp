@@ -198,9 +198,15 @@ rrefn_v2 refn_source vrefn_v2 50
 rcm_v2 cm_source vcm_v2 50
 iref_v2 bias_supply ibias_v2 10u
 xbias_v2 ibias_v2 0 vbp_v2 vbpc_v2 vbnc_v2 vbn_v2 vcmi_v2 vdd 0 bias
-xamp_v2 gp_v2 gn_v2 outp_v2 outn_v2 ctlb_v2 vcm_v2 vcmi_v2 0 vbp_v2 vbpc_v2 vbnc_v2 vbn_v2 vdd 0 ota1_amp
+xamp_v2 gp_v2 gn_v2 outp_v2 outn_v2 ctlb_v2 vcm_v2 vcmi_v2 0 vdd 0 vdd vbp_v2 vbpc_v2 vbnc_v2 vbn_v2 vdd 0 ota1_amp
 xcmfb_v2 outp_v2 outn_v2 ctla_v2 vcm_v2 vrefp_v2 vrefn_v2 0 vdd vdd 0 0 vbp_v2 vdd 0 ota1_cmfb
 xnet_v2 vgp_v2 vgn_v2 outp_v2 outn_v2 vrefp_v2 vrefn_v2 vcmi_v2 vdd 0 net1_p2
+cwrefr_v2 xcmfb_v2.refr 0 25f
+cwrpa_v2 xcmfb_v2.rpa 0 18f
+cwrpb_v2 xcmfb_v2.rpb 0 22f
+cwrna_v2 xcmfb_v2.rna 0 19f
+cwrnb_v2 xcmfb_v2.rnb 0 22f
+cwctl_v2 ctla_v2 0 54f
 vinjp_v2 gp_v2 vgp_v2 dc 0 ac 0.5
 vinjn_v2 gn_v2 vgn_v2 dc 0 ac 0.5 180
 vinjc_v2 ctlb_v2 ctla_v2 dc 0 ac 0
@@ -215,9 +221,15 @@ rrefn_i2 refn_source vrefn_i2 50
 rcm_i2 cm_source vcm_i2 50
 iref_i2 bias_supply ibias_i2 10u
 xbias_i2 ibias_i2 0 vbp_i2 vbpc_i2 vbnc_i2 vbn_i2 vcmi_i2 vdd 0 bias
-xamp_i2 gp_i2 gn_i2 outp_i2 outn_i2 ctlb_i2 vcm_i2 vcmi_i2 0 vbp_i2 vbpc_i2 vbnc_i2 vbn_i2 vdd 0 ota1_amp
+xamp_i2 gp_i2 gn_i2 outp_i2 outn_i2 ctlb_i2 vcm_i2 vcmi_i2 0 vdd 0 vdd vbp_i2 vbpc_i2 vbnc_i2 vbn_i2 vdd 0 ota1_amp
 xcmfb_i2 outp_i2 outn_i2 ctla_i2 vcm_i2 vrefp_i2 vrefn_i2 0 vdd vdd 0 0 vbp_i2 vdd 0 ota1_cmfb
 xnet_i2 vgp_i2 vgn_i2 outp_i2 outn_i2 vrefp_i2 vrefn_i2 vcmi_i2 vdd 0 net1_p2
+cwrefr_i2 xcmfb_i2.refr 0 25f
+cwrpa_i2 xcmfb_i2.rpa 0 18f
+cwrpb_i2 xcmfb_i2.rpb 0 22f
+cwrna_i2 xcmfb_i2.rna 0 19f
+cwrnb_i2 xcmfb_i2.rnb 0 22f
+cwctl_i2 ctla_i2 0 54f
 vdrvp_i2 xp_i2 vgp_i2 0
 vloadp_i2 xp_i2 gp_i2 0
 vdrvn_i2 xn_i2 vgn_i2 0
@@ -238,9 +250,15 @@ rrefn_v1 refn_source vrefn_v1 50
 rcm_v1 cm_source vcm_v1 50
 iref_v1 bias_supply ibias_v1 10u
 xbias_v1 ibias_v1 0 vbp_v1 vbpc_v1 vbnc_v1 vbn_v1 vcmi_v1 vdd 0 bias
-xamp_v1 gp_v1 gn_v1 outp_v1 outn_v1 ctlb_v1 vcm_v1 vcmi_v1 0 vbp_v1 vbpc_v1 vbnc_v1 vbn_v1 vdd 0 ota1_amp
+xamp_v1 gp_v1 gn_v1 outp_v1 outn_v1 ctlb_v1 vcm_v1 vcmi_v1 0 vdd 0 vdd vbp_v1 vbpc_v1 vbnc_v1 vbn_v1 vdd 0 ota1_amp
 xcmfb_v1 outp_v1 outn_v1 ctla_v1 vcm_v1 vrefp_v1 vrefn_v1 vdd 0 0 vdd 0 vbp_v1 vdd 0 ota1_cmfb
 xnet_v1 vgp_v1 vgn_v1 outp_v1 outn_v1 vrefp_v1 vrefn_v1 vcmi_v1 vdd 0 net1_p1
+cwrefr_v1 xcmfb_v1.refr 0 25f
+cwrpa_v1 xcmfb_v1.rpa 0 18f
+cwrpb_v1 xcmfb_v1.rpb 0 22f
+cwrna_v1 xcmfb_v1.rna 0 19f
+cwrnb_v1 xcmfb_v1.rnb 0 22f
+cwctl_v1 ctla_v1 0 54f
 vinjp_v1 gp_v1 vgp_v1 dc 0 ac 0.5
 vinjn_v1 gn_v1 vgn_v1 dc 0 ac 0.5 180
 vinjc_v1 ctlb_v1 ctla_v1 dc 0 ac 0
@@ -263,9 +281,15 @@ rrefn_i1 refn_source vrefn_i1 50
 rcm_i1 cm_source vcm_i1 50
 iref_i1 bias_supply ibias_i1 10u
 xbias_i1 ibias_i1 0 vbp_i1 vbpc_i1 vbnc_i1 vbn_i1 vcmi_i1 vdd 0 bias
-xamp_i1 gp_i1 gn_i1 outp_i1 outn_i1 ctlb_i1 vcm_i1 vcmi_i1 0 vbp_i1 vbpc_i1 vbnc_i1 vbn_i1 vdd 0 ota1_amp
+xamp_i1 gp_i1 gn_i1 outp_i1 outn_i1 ctlb_i1 vcm_i1 vcmi_i1 0 vdd 0 vdd vbp_i1 vbpc_i1 vbnc_i1 vbn_i1 vdd 0 ota1_amp
 xcmfb_i1 outp_i1 outn_i1 ctla_i1 vcm_i1 vrefp_i1 vrefn_i1 vdd 0 0 vdd 0 vbp_i1 vdd 0 ota1_cmfb
 xnet_i1 vgp_i1 vgn_i1 outp_i1 outn_i1 vrefp_i1 vrefn_i1 vcmi_i1 vdd 0 net1_p1
+cwrefr_i1 xcmfb_i1.refr 0 25f
+cwrpa_i1 xcmfb_i1.rpa 0 18f
+cwrpb_i1 xcmfb_i1.rpb 0 22f
+cwrna_i1 xcmfb_i1.rna 0 19f
+cwrnb_i1 xcmfb_i1.rnb 0 22f
+cwctl_i1 ctla_i1 0 54f
 vdrvp_i1 xp_i1 vgp_i1 0
 vloadp_i1 xp_i1 gp_i1 0
 vdrvn_i1 xn_i1 vgn_i1 0

@@ -193,7 +193,7 @@ rrefn_v2 refn_source vrefn_v2 50
 rcm_v2 cm_source vcm_v2 50
 iref_v2 bias_supply ibias_v2 10u
 xbias_v2 ibias_v2 0 vbp_v2 vbpc_v2 vbnc_v2 vbn_v2 vcmi_v2 vdd 0 bias
-xamp_v2 gp_v2 gn_v2 outp_v2 outn_v2 ctlb_v2 vcm_v2 vcmi_v2 0 vbp_v2 vbpc_v2 vbnc_v2 vbn_v2 vdd 0 ota2_amp
+xamp_v2 gp_v2 gn_v2 outp_v2 outn_v2 ctlb_v2 vcm_v2 vcmi_v2 0 vdd 0 vdd vbp_v2 vbpc_v2 vbnc_v2 vbn_v2 vdd 0 ota2_amp
 xcmfb_v2 outp_v2 outn_v2 ctla_v2 vcm_v2 vrefp_v2 vrefn_v2 0 vdd vdd 0 0 vbp_v2 vdd 0 ota2_cmfb
 xnet_v2 vgp_v2 vgn_v2 outp_v2 outn_v2 vrefp_v2 vrefn_v2 vcmi_v2 vdd 0 net2_p2
 vinjp_v2 gp_v2 vgp_v2 dc 0 ac 0.5
@@ -210,7 +210,7 @@ rrefn_i2 refn_source vrefn_i2 50
 rcm_i2 cm_source vcm_i2 50
 iref_i2 bias_supply ibias_i2 10u
 xbias_i2 ibias_i2 0 vbp_i2 vbpc_i2 vbnc_i2 vbn_i2 vcmi_i2 vdd 0 bias
-xamp_i2 gp_i2 gn_i2 outp_i2 outn_i2 ctlb_i2 vcm_i2 vcmi_i2 0 vbp_i2 vbpc_i2 vbnc_i2 vbn_i2 vdd 0 ota2_amp
+xamp_i2 gp_i2 gn_i2 outp_i2 outn_i2 ctlb_i2 vcm_i2 vcmi_i2 0 vdd 0 vdd vbp_i2 vbpc_i2 vbnc_i2 vbn_i2 vdd 0 ota2_amp
 xcmfb_i2 outp_i2 outn_i2 ctla_i2 vcm_i2 vrefp_i2 vrefn_i2 0 vdd vdd 0 0 vbp_i2 vdd 0 ota2_cmfb
 xnet_i2 vgp_i2 vgn_i2 outp_i2 outn_i2 vrefp_i2 vrefn_i2 vcmi_i2 vdd 0 net2_p2
 vdrvp_i2 xp_i2 vgp_i2 0
@@ -233,7 +233,7 @@ rrefn_v1 refn_source vrefn_v1 50
 rcm_v1 cm_source vcm_v1 50
 iref_v1 bias_supply ibias_v1 10u
 xbias_v1 ibias_v1 0 vbp_v1 vbpc_v1 vbnc_v1 vbn_v1 vcmi_v1 vdd 0 bias
-xamp_v1 gp_v1 gn_v1 outp_v1 outn_v1 ctlb_v1 vcm_v1 vcmi_v1 0 vbp_v1 vbpc_v1 vbnc_v1 vbn_v1 vdd 0 ota2_amp
+xamp_v1 gp_v1 gn_v1 outp_v1 outn_v1 ctlb_v1 vcm_v1 vcmi_v1 0 vdd 0 vdd vbp_v1 vbpc_v1 vbnc_v1 vbn_v1 vdd 0 ota2_amp
 xcmfb_v1 outp_v1 outn_v1 ctla_v1 vcm_v1 vrefp_v1 vrefn_v1 vdd 0 0 vdd 0 vbp_v1 vdd 0 ota2_cmfb
 xnet_v1 vgp_v1 vgn_v1 outp_v1 outn_v1 vrefp_v1 vrefn_v1 vcmi_v1 vdd 0 net2_p1
 vinjp_v1 gp_v1 vgp_v1 dc 0 ac 0.5
@@ -254,7 +254,7 @@ rrefn_i1 refn_source vrefn_i1 50
 rcm_i1 cm_source vcm_i1 50
 iref_i1 bias_supply ibias_i1 10u
 xbias_i1 ibias_i1 0 vbp_i1 vbpc_i1 vbnc_i1 vbn_i1 vcmi_i1 vdd 0 bias
-xamp_i1 gp_i1 gn_i1 outp_i1 outn_i1 ctlb_i1 vcm_i1 vcmi_i1 0 vbp_i1 vbpc_i1 vbnc_i1 vbn_i1 vdd 0 ota2_amp
+xamp_i1 gp_i1 gn_i1 outp_i1 outn_i1 ctlb_i1 vcm_i1 vcmi_i1 0 vdd 0 vdd vbp_i1 vbpc_i1 vbnc_i1 vbn_i1 vdd 0 ota2_amp
 xcmfb_i1 outp_i1 outn_i1 ctla_i1 vcm_i1 vrefp_i1 vrefn_i1 vdd 0 0 vdd 0 vbp_i1 vdd 0 ota2_cmfb
 xnet_i1 vgp_i1 vgn_i1 outp_i1 outn_i1 vrefp_i1 vrefn_i1 vcmi_i1 vdd 0 net2_p1
 vdrvp_i1 xp_i1 vgp_i1 0

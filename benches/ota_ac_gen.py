@@ -99,6 +99,10 @@ PHASES = {"2": "0 vdd vdd 0", "1": "vdd 0 0 vdd"}   # p1 p1b p2 p2b
 CMFB_BOOTS = ["xshareoutpa", "xshareoutpb", "xshareoutna", "xshareoutnb"]
 # OTA1 is drawn, so its bootstraps are bootstrap_core instances with their inner nets named in the cell.
 CMFB_TOPS = {"xshareoutpa": "sharepa_top", "xshareoutpb": "sharepb_top", "xshareoutna": "sharena_top", "xshareoutnb": "sharenb_top"}
+# LVS keeps wire loads out of the drawn OTA1, so its decks add those of the extracted CMFB block
+# (signoff extract of integ1), in fF to ground. OTA2 carries its own in ota2.sp.
+OTA1_LOADS = {"refr": 25, "rpa": 18, "rpb": 22, "rna": 19, "rnb": 22}
+OTA1_CTL_LOAD = 54
 
 def setup(cell, tag, phase, method, boots_net):
     n = lambda base: f"{base}_{tag}"
@@ -108,9 +112,12 @@ def setup(cell, tag, phase, method, boots_net):
          f"rcm_{tag} cm_source {n('vcm')} 50",
          f"iref_{tag} bias_supply {n('ibias')} 10u",
          f"xbias_{tag} {n('ibias')} 0 {n('vbp')} {n('vbpc')} {n('vbnc')} {n('vbn')} {n('vcmi')} vdd 0 bias",
-         f"xamp_{tag} {n('gp')} {n('gn')} {n('outp')} {n('outn')} {n('ctlb')} {n('vcm')} {n('vcmi')} 0 {n('vbp')} {n('vbpc')} {n('vbnc')} {n('vbn')} vdd 0 {cell}_amp",
+         f"xamp_{tag} {n('gp')} {n('gn')} {n('outp')} {n('outn')} {n('ctlb')} {n('vcm')} {n('vcmi')} 0 vdd 0 vdd {n('vbp')} {n('vbpc')} {n('vbnc')} {n('vbn')} vdd 0 {cell}_amp",
          f"xcmfb_{tag} {n('outp')} {n('outn')} {n('ctla')} {n('vcm')} {n('vrefp')} {n('vrefn')} {ph} 0 {n('vbp')} vdd 0 {cell}_cmfb",
          f"xnet_{tag} {n('vgp')} {n('vgn')} {n('outp')} {n('outn')} {n('vrefp')} {n('vrefn')} {n('vcmi')} vdd 0 {netname(cell)}_p{phase}"]
+    if cell == "ota1":
+        L += [f"cw{node}_{tag} xcmfb_{tag}.{node} 0 {load}f" for node, load in OTA1_LOADS.items()]
+        L += [f"cwctl_{tag} {n('ctla')} 0 {OTA1_CTL_LOAD}f"]
     if method == "v":
         L += [f"vinjp_{tag} {n('gp')} {n('vgp')} dc 0 ac 0.5",
               f"vinjn_{tag} {n('gn')} {n('vgn')} dc 0 ac 0.5 180",

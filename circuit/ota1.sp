@@ -1,4 +1,4 @@
-.subckt ota1_amp inp inn outp outn ctl vcm vcmi rst vbp vbpc vbnc vbn vdd vss
+.subckt ota1_amp inp inn outp outn ctl vcm vcmi rst rstb clear clearb vbp vbpc vbnc vbn vdd vss
 
 * INPUT PAIR
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=140 L=1 nf=14 ad=20.3 as=23.2 pd=144 ps=165 $ 70 uA, slews the 1 pF load within budget, 10 um fingers as in the bias mirror
@@ -24,16 +24,17 @@ xctlp topp ctl vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20
 xctln topn ctl vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ matches xctlp
 
 * RESET CLAMPS
-xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
-xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
-xclampoutp vcm outp rst rstb clampp_gate clampp_top clampp_bottom vdd vss bootstrap_core wsw=2 $ clears the output within the 8 reset clocks
-xclampoutn vcm outn rst rstb clampn_gate clampn_top clampn_bottom vdd vss bootstrap_core wsw=2 $ matches xclampoutp
+* The outputs go to vcm only while clear is high, in the first two or three clocks of reset. The short then holds
+* the differential output at zero while the CMFB takes the common mode to its running level.
+xclampoutp vcm outp clear clearb clampp_gate clampp_top clampp_bottom vdd vss bootstrap_core wsw=2 $ clears the output from the power-down level within the first clock
+xclampoutn vcm outn clear clearb clampn_gate clampn_top clampn_bottom vdd vss bootstrap_core wsw=2 $ matches xclampoutp
+xshort outp outn rst rstb short_gate short_top short_bottom vdd vss bootstrap_core wsw=1
 xclampinp inp rst vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, for overdrive at the ss_cold level of vcmi
 xclampinn inn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xclampinp
 
 .ends ota1_amp
 
-.subckt ota1_cmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b rst vbp vdd vss
+.subckt ota1_cmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b clear vbp vdd vss
 
 * SENSE CAPACITORS
 xsensep ctl outp sky130_fd_pr__cap_mim_m3_1 W=8.4 L=8.4 $ 146 fF
@@ -67,11 +68,38 @@ xchargenb rnb p2 vrefn vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 xchargebias refr p2 vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
 
 * RESET OF THE CONTROL NODE
-xresetctl ctl rst vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
+xresetctl ctl clear vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
 
 .ends ota1_cmfb
 
+.subckt ota1_reset rst p1b p2 p2b rstb clear clearb vdd vss
+
+* RESET INVERTER
+xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
+xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
+
+* PHASE COUNT
+* clear falls at the second p1 after the first p2 with rst high, two to three clocks after the
+* rise of rst, once the bias and vcmi have come up. Every latch is held cleared while rst is low.
+xfirst rstb firstb first vdd vss nor2
+xfirstb p2 first firstb vdd vss nor2
+xsetsecond p1b firstb setsecond vdd vss nor2
+xsecond rstb secondb second vdd vss nor2
+xsecondb setsecond second secondb vdd vss nor2
+xsetthird p2b secondb setthird vdd vss nor2
+xthird rstb thirdb third vdd vss nor2
+xthirdb setthird third thirdb vdd vss nor2
+xsetfourth p1b thirdb setfourth vdd vss nor2
+xfourth rstb fourthb fourth vdd vss nor2
+xfourthb setfourth fourth fourthb vdd vss nor2
+xclear rstb fourth clear vdd vss nor2
+xclearbp clearb clear vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast, so that the output clamps open with the control-node clamp
+xclearbn clearb clear vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L = 0.25 for ff_hot leakage, as in nor2
+
+.ends ota1_reset
+
 .subckt ota1 inp inn outp outn vcm vcmi vrefp vrefn p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss
-xamp inp inn outp outn ctl vcm vcmi rst vbp vbpc vbnc vbn vdd vss ota1_amp
-xcmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b rst vbp vdd vss ota1_cmfb
+xreset rst p1b p2 p2b rstb clear clearb vdd vss ota1_reset
+xamp inp inn outp outn ctl vcm vcmi rst rstb clear clearb vbp vbpc vbnc vbn vdd vss ota1_amp
+xcmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b clear vbp vdd vss ota1_cmfb
 .ends ota1

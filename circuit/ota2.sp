@@ -1,4 +1,4 @@
-.subckt ota2_amp inp inn outp outn ctl vcm vcmi rst vbp vbpc vbnc vbn vdd vss
+.subckt ota2_amp inp inn outp outn ctl vcm vcmi rst rstb clear clearb vbp vbpc vbnc vbn vdd vss
 
 * INPUT PAIR
 xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.2 ps=61.7 $ 20 uA, 10 um fingers as in the bias mirror
@@ -24,15 +24,15 @@ xctlp topp ctl vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20
 xctln topn ctl vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ matches xctlp
 
 * RESET CLAMPS
-xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
-xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
-xclampoutp vcm outp rst rstb vdd vss bootstrap wsw=1 $ clears the output within the 8 reset clocks
-xclampoutn vcm outn rst rstb vdd vss bootstrap wsw=1 $ matches xclampoutp
+* The outputs go to vcm only while clear is high, in the first two or three clocks of reset. The short then holds
+* the differential output at zero while the CMFB takes the common mode to its running level.
+xclampoutp vcm outp clear clearb vdd vss bootstrap wsw=1 $ clears the output from the power-down level within the first clock
+xclampoutn vcm outn clear clearb vdd vss bootstrap wsw=1 $ matches xclampoutp
+xshort outp outn rst rstb vdd vss bootstrap wsw=1
 xclampinp inp rst vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, for overdrive at the ss_cold level of vcmi
 xclampinn inn rst vcmi vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xclampinp
 
 * WIRE LOADS
-cwrstb rstb vss 3f
 cwinp inp vss 5f
 cwinn inn vss 5f
 cwtail tail vss 10f
@@ -45,7 +45,7 @@ cwoutn outn vss 10f
 cwctl ctl vss 10f
 .ends ota2_amp
 
-.subckt ota2_cmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b rst vbp vdd vss
+.subckt ota2_cmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b clear vbp vdd vss
 
 * SENSE CAPACITORS
 xsensep1 ctl outp sky130_fd_pr__cap_mim_m3_1 W=3.39 L=3.39 $ 25 fF units, 50 fF a side
@@ -77,20 +77,53 @@ xchargenb rnb p2 vrefn vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.14
 xchargebias refr p2 vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
 
 * RESET OF THE CONTROL NODE
-xresetctl ctl rst vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
+xresetctl ctl clear vbp vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, as xsharectl
 
 * WIRE LOADS
 cwsensep outp vss 3f $ bottom plate of the sense capacitor
 cwsensen outn vss 3f
-cwrpa rpa vss 2f $ bottom plate and wiring
-cwrpb rpb vss 2f
-cwrna rna vss 2f
-cwrnb rnb vss 2f
-cwrefr refr vss 3f
-cwctl ctl vss 5f
+* The refresh halves, refr and ctl take the wiring of the drawn OTA1 CMFB block, less the MIM
+* edges of its larger units, because their common-mode level is set by what these nodes carry.
+cwrpa rpa vss 15f
+cwrpb rpb vss 15f
+cwrna rna vss 15f
+cwrnb rnb vss 15f
+cwrefr refr vss 20f
+cwctl ctl vss 30f $ with the 10 fF in the amplifier, about the 54 fF of the OTA1 extraction
 .ends ota2_cmfb
 
+.subckt ota2_reset rst p1b p2 p2b rstb clear clearb vdd vss
+
+* RESET INVERTER
+xrstbp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
+xrstbn rstb rst vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long against leakage
+
+* PHASE COUNT
+* clear falls at the second p1 after the first p2 with rst high, as in OTA1.
+xfirst rstb firstb first vdd vss nor2
+xfirstb p2 first firstb vdd vss nor2
+xsetsecond p1b firstb setsecond vdd vss nor2
+xsecond rstb secondb second vdd vss nor2
+xsecondb setsecond second secondb vdd vss nor2
+xsetthird p2b secondb setthird vdd vss nor2
+xthird rstb thirdb third vdd vss nor2
+xthirdb setthird third thirdb vdd vss nor2
+xsetfourth p1b thirdb setfourth vdd vss nor2
+xfourth rstb fourthb fourth vdd vss nor2
+xfourthb setfourth fourth fourthb vdd vss nor2
+xclear rstb fourth clear vdd vss nor2
+xclearbp clearb clear vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast, so that the output clamps open with the control-node clamp
+xclearbn clearb clear vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L = 0.25 for ff_hot leakage, as in nor2
+
+* WIRE LOADS
+cwrstb rstb vss 3f
+cwclear clear vss 3f
+cwclearb clearb vss 3f
+
+.ends ota2_reset
+
 .subckt ota2 inp inn outp outn vcm vcmi vrefp vrefn p1 p1b p2 p2b rst vbp vbpc vbnc vbn vdd vss
-xamp inp inn outp outn ctl vcm vcmi rst vbp vbpc vbnc vbn vdd vss ota2_amp
-xcmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b rst vbp vdd vss ota2_cmfb
+xreset rst p1b p2 p2b rstb clear clearb vdd vss ota2_reset
+xamp inp inn outp outn ctl vcm vcmi rst rstb clear clearb vbp vbpc vbnc vbn vdd vss ota2_amp
+xcmfb outp outn ctl vcm vrefp vrefn p1 p1b p2 p2b clear vbp vdd vss ota2_cmfb
 .ends ota2

@@ -260,6 +260,20 @@ cases below are those taken in this step.
        CPU minutes.
      - doc/cpu.rst, from the clean-clone .ci/run of this step. Listed in signoff/pending
        as cpu_budget.
+   * - T13
+     - wake_cm read 4.979 us at tt and ff_hot against 5 us, with the next half-clock step
+       at 5.37 us, and at ff, 1.98 V, -40 C the extracted OTA1 settled 22 mV to 28 mV
+       below vcm and the post step refused the run. Reset held ctl at vbp and the
+       outputs at vcm, not the running state, and refr carried 4.4 fF to p1 against
+       0.9 fF to p2.
+     - blocking wake_cm
+     - The CMFB switches and capacitors are drawn as one block with refr inside it,
+       0.29 fF to p1 and 0.31 fF to p2. A two-step reset: clear holds the outputs at vcm
+       and ctl at vbp up to the second p1 after the first p2, then a bootstrapped short
+       holds the differential output while the CMFB sets the common mode. Estimated
+       CMFB wire loads in ota2.sp and in the OTA1 loop-gain decks.
+     - Rows wake_cm_short and wake_cm_fast_cold (benches/wake_cm.sp, 40 clocks, also at
+       ff, 1.98 V, -40 C) and stretch rows at 2.5 us beside wake_cm.
    * - T14
      - At +0.25 FS the model and the transistors settle into the same repeating y
        pattern, so model_agreement and dc_error read exactly 0, and an input gain or leak

@@ -212,6 +212,31 @@ Whole modulator
   a measure that found nothing. Fix: only a value below -0.5 counts as missed, and rows
   clkgen_measures and comparator_measures now hold both benches' counts to 0.
 
+Wake-up common mode
+-------------------
+
+- **Extracted CMFB settled below vcm at the fast cold crossing.** A 40-clock wake-up on
+  the extracted integ1 at ff, 1.98 V, -40 C left OTA1's common mode 21.6 mV (end of p2)
+  and 28.0 mV (end of p1) below vcm, the post step refused the run, and wake_cm read
+  4.979 us at tt and ff_hot. The schematic settled 10 mV to 14 mV above vcm. During
+  reset the clamps held the outputs at vcm and ctl at vbp, which is not the running
+  state, so after release the refresh walked the sense capacitors 29 mV to 36 mV at
+  0.6 a clock. The layout added most of that shift: refr carried 57 fF of wiring, 4.4 fF
+  of it to p1 against 0.9 fF to p2, because it ran beside the p1 track in the amplifier
+  channel. Fix: the CMFB switches and capacitors became one block with refr inside it,
+  beside ctl and vbp only (25 fF, 0.29 fF to p1, 0.31 fF to p2). Reset became two-step:
+  clear holds the outputs at vcm and ctl at vbp up to the second p1 after the first p2,
+  and a bootstrapped short then holds the differential output at zero while the CMFB
+  sets the common mode. wake_cm read 1.464 us to 1.854 us at the four corners and the
+  fast cold crossing.
+- **Clear released during the vcmi ramp.** With clear ending at the first p1 after the
+  first p2, the Ci current of the virtual grounds following vcmi up displaced ctl by
+  about 20 mV, and the error walked out at 0.7 a clock (2.245 us at ff_hot). Fix: two
+  more latches end clear one clock later, once vbp and most of vcmi have come up.
+- **Shorting outp to outn alone is not enough.** On the schematic at ff_cold the CMFB then
+  pulls the common mode down from the power-down level at 0.6 a clock and reads 4.98 us.
+  The short is used only after the clamp phase.
+
 First integrator layout
 -----------------------
 

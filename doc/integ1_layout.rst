@@ -1,11 +1,11 @@
 First integrator layout
 =======================
 
-The first integrator (integ1 with ota1, its CMFB, the bootstraps and the DAC gates) is drawn
-by layout/integ1.py with klayout.db alone. The script draws its own transistors, taps,
-cap_mim_m3_1 units and via stacks, so no kit PCell is needed. `make gds` writes
-build/gds/integ1.gds, and `make layout` draws it, runs `signoff run signoff/integ1.toml`
-and renders doc/integ1_layout.png.
+The first integrator (integ1 with ota1, its CMFB, its reset sequencer, the bootstraps and
+the DAC gates) is drawn by layout/integ1.py with klayout.db alone. The script draws its own
+transistors, taps, cap_mim_m3_1 units and via stacks, so no kit PCell is needed. `make gds`
+writes build/gds/integ1.gds, and `make layout` draws it, runs `signoff run
+signoff/integ1.toml` and renders doc/integ1_layout.png.
 
 .. image:: integ1_layout.png
 
@@ -15,14 +15,37 @@ Floorplan
 Every block is a row of devices whose pins face one wiring channel, with one met2 track a
 net in a fixed order and straight met1 drops to it. A block's ports leave their tracks on
 met3. The blocks then sit side by side under a common channel, and the capacitor array sits
-above that channel and comes down to it on met4:
+above that channel and comes down to it on met4. From left to right:
 
-- eight bootstrapped switches (two for the inputs, two reset clamps of the OTA outputs and
-  four CMFB refresh switches), each with its 10 um boost capacitor;
+- the x1p reset clamp and the vinp input switch, each a bootstrapped switch with its 10 um
+  boost capacitor;
 - the DAC gates, reference switches and top-plate switches;
-- OTA1 in four rows between three channels: folding sinks, NMOS cascodes with the small
-  reset and CMFB switches, input pair with the PMOS cascodes, tail with the top sources;
-- the CMFB sense and refresh capacitors.
+- OTA1 in four rows between three channels: folding sinks, NMOS cascodes with the input
+  clamps, input pair with the PMOS cascodes, tail with the top sources;
+- the CMFB block, flanked by its four bootstrapped refresh switches, two on each side;
+- the vinn input switch, the x1n reset clamp and the bootstrapped short between x1p and x1n;
+- the reset sequencer (the rst inverter, four latches of nor2 gates and the clearb inverter).
+
+CMFB block
+----------
+
+The sense and refresh capacitors form one row with their plates up into the block's own
+channel, and the CMFB switches (sharectl, chargebias, resetctl and the four precharge
+switches) form a row above it with their pins down into the same channel. refr therefore
+never leaves the block, and each refresh half runs only from its units to the bootstrap
+beside the block.
+
+- refr has ctl and vbp as its neighbours. The phase tracks are at the top of the channel,
+  where only the switch pins cross the other tracks, so refr sees p1 and p2 equally.
+- A vss track runs the length of the block between ctl and the refresh halves.
+- In the common channel ctl and the refresh halves sit low, between bias tracks, and rst,
+  rstb, clear and clearb sit 16 tracks above ctl.
+
+A charge coupled onto refr while its switches open lands on the control node every clock,
+so a difference between its coupling to p1 and to p2 moves the settled common mode. With
+the switches in the amplifier and the refresh halves running the width of the integrator, refr
+carried 4.4 fF to p1 against 0.9 fF to p2, and OTA1 settled 22 mV to 28 mV below vcm at
+ff, 1.98 V, -40 C.
 
 Matching
 --------
@@ -48,11 +71,35 @@ Matching
 Checks
 ------
 
-The schematic sizes are drawn as written, so no device size was changed. The extraction
-has about 220 fF of wiring and plate parasitics on each virtual ground (vgp 218 fF, vgn
-223 fF) and 2.74 pF in all.
+The schematic sizes are drawn as written, so no device size was changed. The table gives
+the extracted wiring of the nodes that set OTA1's common mode, before and after the CMFB
+block was drawn.
 
-.. list-table:: `signoff run signoff/integ1.toml` in the clean-clone CI run of commit 2b702ef, extracted layout
+.. list-table:: Extracted wiring capacitance, fF
+   :header-rows: 1
+
+   * - Node
+     - Total before
+     - Total now
+     - To p1 / p2, before
+     - To p1 / p2, now
+   * - refr
+     - 57.2
+     - 25.3
+     - 4.38 / 0.90
+     - 0.29 / 0.31
+   * - rpa, rpb, rna, rnb
+     - 69.5, 64.6, 58.7, 49.9
+     - 17.5, 21.8, 18.6, 21.6
+     - (rpa to p1b 9.7, rna to p2b 7.5)
+     - 0.42 at most to any phase
+   * - ctl
+     - 74.3
+     - 54.3
+     - (rst 1.15, rstb 2.83)
+     - (rst and rstb under 0.01, clear 0.42)
+
+.. list-table:: `signoff run signoff/integ1.toml`, extracted layout, with the CMFB block drawn
    :header-rows: 1
 
    * - Item
@@ -62,13 +109,14 @@ has about 220 fF of wiring and plate parasitics on each virtual ground (vgp 218 
    * - LVS
      - match
    * - Area (bounding box)
-     - 71,883 um²
+     - 89,671 um²
    * - Wiring capacitance (integ1.wiring_fF)
-     - 2,738 fF
+     - 3,101 fF
    * - integ1_settle at tt, ss_hot, ss_cold, ff_hot
-     - 56.4, 75.4, 64.7, 54.3 ns (limit 100 ns)
+     - 56.7, 75.9, 65.2, 54.7 ns (limit 100 ns)
    * - Planted fault integ1_cs_unit_wrong_plate
      - caught by lvs
 
-Each integ1_step run on the extraction takes about 150 s of CPU, against about 90 s on the
-schematic. DRC, LVS and the extraction take about 5 s each.
+The area grew from 71,883 um² with the reset sequencer, the short and the CMFB block.
+The whole run took 534 s of CPU on one core, most of it in the four integ1_step runs. DRC,
+LVS and the extraction take about 10 s each.

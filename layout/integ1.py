@@ -168,9 +168,10 @@ def mim(cell, x, y, size):
 VERTICALS = {}
 
 
-def channel(cell, pins, order, y0, pitch, vertical="m1", track="m2", width=None, min_space=0.42, reach=()):
+def channel(cell, pins, order, y0, pitch, vertical="m1", track="m2", width=None, min_space=0.42, reach=(), by_metal=False):
     """Horizontal tracks, one a net in the given order from y0 upward, and a straight vertical from each
-    pin (net, x, y, metal) to its track. Verticals of different nets that would touch are an error.
+    pin (net, x, y, metal) to its track. Verticals of different nets that would touch are an error, and
+    by_metal compares only verticals on one metal, for pins on either side of the channel.
     Each track also spans the (net, x) points of reach."""
     width = width or WIDTH[track]
     levels = {net: y0 + (i + 0.5) * pitch for i, net in enumerate(order)}
@@ -184,17 +185,17 @@ def channel(cell, pins, order, y0, pitch, vertical="m1", track="m2", width=None,
             wire(cell, track, [(min(xs), levels[net]), (max(xs), levels[net])], width)
     for net, x, y, *metal in pins:
         level = levels[net]
-        for other, ox, oy1, oy2 in drawn:
-            if other != net and abs(ox - x) < min_space and min(oy2, max(y, level)) > max(oy1, min(y, level)):
-                raise ValueError(f"verticals of {net} and {other} touch at x={x}")
-        drawn.append((net, x, min(y, level), max(y, level)))
         run = metal[0] if metal and METALS.index(metal[0]) > METALS.index(vertical) else vertical
+        for other, ox, oy1, oy2, other_run in drawn:
+            if other != net and (other_run == run or not by_metal) and abs(ox - x) < min_space and min(oy2, max(y, level)) > max(oy1, min(y, level)):
+                raise ValueError(f"verticals of {net} and {other} touch at x={x}")
+        drawn.append((net, x, min(y, level), max(y, level), run))
         if metal and metal[0] != run:
             via(cell, x, y, *sorted([metal[0], run], key=METALS.index))
         wire(cell, run, [(x, y), (x, level)])
-        if not any(net == other and level == oy and abs(x - ox) < 0.4 for other, ox, oy in landed):
+        if not any(net == other and level == oy and run == other_run and abs(x - ox) < 0.4 for other, ox, oy, other_run in landed):
             via(cell, x, level, *sorted([run, track], key=METALS.index))
-            landed.append((net, x, level))
+            landed.append((net, x, level, run))
     return levels
 
 
@@ -278,8 +279,8 @@ def stubs(cell, levels, ports, top, track="m2"):
 # AMPLIFIER
 
 def amplifier():
-    """OTA1 in four rows between three channels: sinks, NMOS cascodes and small switches, input pair and
-    PMOS cascodes, tail and top sources. The CMFB switches sit among the small devices."""
+    """OTA1 in four rows between three channels: sinks, NMOS cascodes and the input clamps, input pair
+    and PMOS cascodes, tail and top sources."""
     cell = layout.create_cell("ota1_core")
 
     # FOLDING SINKS
@@ -295,10 +296,7 @@ def amplifier():
     pair_x, casp_x = 1.5, 30.5
     casnp = many(cell, "nfet", 40, 1, 8, "foldp", "vbnc", "outp", casp_x, y3)
     casnn = many(cell, "nfet", 40, 1, 8, "foldn", "vbnc", "outn", casp_x + 37.9, y3)
-    small_n = [("clampinp", 1, 0.15, "vcmi", "rst", "inp", "nfet_lvt"), ("clampinn", 1, 0.15, "vcmi", "rst", "inn", "nfet_lvt"),
-               ("rstbn", 0.42, 1, "vss", "rst", "rstb", "nfet"), ("sharectl", 1, 0.15, "ctl", "p1", "refr", "nfet_lvt"),
-               ("resetctl", 1, 0.15, "vbp", "rst", "ctl", "nfet_lvt"), ("chargebias", 1, 0.15, "vbp", "p2", "refr", "nfet_lvt"),
-               ("chargepb", 0.5, 0.15, "vrefn", "p2", "rpb", "nfet"), ("chargenb", 0.5, 0.15, "vrefn", "p2", "rnb", "nfet")]
+    small_n = [("clampinp", 1, 0.15, "vcmi", "rst", "inp", "nfet_lvt"), ("clampinn", 1, 0.15, "vcmi", "rst", "inn", "nfet_lvt")]
     c2 = casnp.pins + casnn.pins
     c3 += [casnp.bus, casnn.bus]
     x = casp_x + 12.5
@@ -323,11 +321,6 @@ def amplifier():
     c1 += [caspp.bus, caspn.bus]
     tap(cell, "n", casp_x, caspp.far + 0.45, casp_x + 37.9 + caspn.width, caspp.far + 0.86, metal=False)
     x = casp_x + 37.9 + caspn.width + 1.5
-    for name, w, l, source, gate, drain in [("rstbp", 0.42, 1, "vdd", "rst", "rstb"), ("chargepa", 0.5, 0.15, "vrefp", "p2b", "rpa"),
-                                           ("chargena", 0.5, 0.15, "vrefp", "p2b", "rna")]:
-        device = single(cell, "pfet", w, l, source, gate, drain, x, y2 + w, flip=True)
-        c2 += device.pins
-        x += device.width + 1.0
     right = x + 1.0
 
     # TAIL, TOP SOURCES AND CMFB SOURCES
@@ -346,10 +339,9 @@ def amplifier():
     rect(cell, "nwell", casp_x - 0.5, y2 - 5.3, right + 0.2, y1)
 
     # CHANNELS AND PORTS
-    order = ["vss", "rst", "rstb", "inp", "inn", "vcmi", "p1", "refr", "ctl", "vbp", "vdd", "p2", "vrefn", "rpb", "rnb",
-             "rpa", "rna", "p2b", "vrefp", "vbnc", "vbpc", "outn", "outp"]
+    order = ["rst", "vcmi", "inp", "inn", "vbnc", "vbpc", "outn", "outp"]
     upper = ["inn", "vbp", "ctl"]
-    x = iter(casp_x + 0.8 + 1.2 * i for i in range(40))
+    x = iter(casp_x + 1.4 + 1.2 * i for i in range(40))
     reach3, reach2, reach1 = [("vbn", next(x))], [(net, next(x)) for net in order], [(net, next(x)) for net in upper]
     stubs(cell, channel(cell, c3, ["vbn", "foldp", "foldn"], 6.3, 0.6, reach=reach3), reach3, y1 + 1.8)
     stubs(cell, channel(cell, c2, order, 15.3, 0.6, reach=reach2), reach2, y1 + 1.8)
@@ -396,21 +388,88 @@ def switches():
     return cell, [(net, x, 28.0) for net, x in reach], right + 1.3
 
 
-# CMFB CAPACITORS
+# CMFB
 
-def cmfb_caps():
-    """Sense and refresh units in one row, plates up into a channel."""
-    cell = layout.create_cell("cmfb_caps")
+def cmfb():
+    """Sense and refresh units in one row with their plates up into a channel, and the CMFB switches in a
+    row above it with their pins down. refr and the refresh halves stay inside the block."""
+    cell = layout.create_cell("cmfb")
     units = [("ctl", "outp", 8.4)] + [("refr", net, 3.39) for net in ["rpa", "rpa", "rpb", "rpb", "rna", "rna", "rnb", "rnb"]] + [("ctl", "outn", 8.4)]
     pins, x = [], 0
     for top, bottom, size in units:
         mim(cell, x, 0, size)
         pins += [(bottom, x + 0.5, size + 0.14, "m3"), (top, x + size - 1.0, size - 0.4, "m4")]
         x += size + 2.0
-    order = ["outp", "outn", "rpa", "rpb", "rna", "rnb", "vss", "ctl", "refr"]
-    reach = [(net, x - 1.0 + 1.0 * i) for i, net in enumerate(order)] + [("vss", 0)]
-    stubs(cell, channel(cell, pins, order, 8.4 + 1.8, 0.8, vertical="m3", min_space=0.8, reach=reach), reach[:-1], 18.0)
-    return cell, [(net, x, 18.0) for net, x in reach[:-1]], x - 1.0 + 1.0 * len(order)
+    width = x - 2.0
+
+    # SWITCHES
+    y, start = 26.6, 12.0
+    lvt = [("sharectl", 1, 0.15, "ctl", "p1", "refr"), ("chargebias", 1, 0.15, "vbp", "p2", "refr"),
+           ("resetctl", 1, 0.15, "vbp", "clear", "ctl")]
+    nmos = [("chargepb", 0.5, 0.15, "vrefn", "p2", "rpb"), ("chargenb", 0.5, 0.15, "vrefn", "p2", "rnb")]
+    pmos = [("chargepa", 0.5, 0.15, "vrefp", "p2b", "rpa"), ("chargena", 0.5, 0.15, "vrefp", "p2b", "rna")]
+    more, right = row(cell, "nfet_lvt", lvt, start, y, flip=True)
+    pins += more
+    more, right = row(cell, "nfet", nmos, right + 0.9, y, flip=True)
+    pins += more
+    tap(cell, "p", start - 0.6, y + 0.6, right + 0.4, y + 1.01)
+    pins.append(("vss", start - 0.4, y + 0.8))
+    well = right + 1.6
+    more, right = row(cell, "pfet", pmos, well, y, flip=True)
+    pins += more
+    tap(cell, "n", well - 0.5, y + 0.6, right + 1.1, y + 1.01)
+    rect(cell, "nwell", well - 0.7, y - 2.2, right + 1.3, y + 1.2)
+    pins.append(("vdd", right + 0.9, y + 0.8))
+
+    # CHANNEL AND PORTS
+    # refr has only ctl and vbp beside it, a vss track runs the length of the block between ctl and
+    # the refresh halves, and the phase tracks sit at the top, where only switch pins cross them.
+    order = ["outp", "outn", "rpa", "rpb", "rna", "rnb", "vss", "ctl", "refr", "vbp", "vrefn", "vrefp", "vdd",
+             "clear", "p2b", "p2", "p1"]
+    left = [("rpa", 1.0), ("rpb", 2.2), ("outp", 3.4), ("vss", 4.6), ("ctl", 5.8)]
+    middle = [(net, right + 2.0 + 1.2 * i) for i, net in enumerate(["vbp", "vrefn", "vrefp", "vdd", "clear", "p2b", "p2", "p1"])]
+    far = [(net, width - 5.0 + 1.2 * i) for i, net in enumerate(["outn", "rna", "rnb"])]
+    reach = left + middle + far
+    top = y + 2.0
+    levels = channel(cell, pins, order, 8.4 + 1.8, 0.8, reach=reach + [("vss", width)], by_metal=True)
+    stubs(cell, levels, reach, top)
+    return cell, [(net, x, top) for net, x in reach], width
+
+
+# RESET SEQUENCER
+
+def nor2(a, b, y):
+    """The NMOS and PMOS of one nor2 as in its schematic, the PMOS stack with a on the vdd side."""
+    return ([(f"{y}_na", 0.5, 0.25, "vss", a, y), (f"{y}_nb", 0.5, 0.25, "vss", b, y)],
+            [(f"{y}_pa", 2, 0.25, "vdd", a, f"mid_{y}"), (f"{y}_pb", 2, 0.25, f"mid_{y}", b, y)])
+
+
+def sequencer():
+    """The reset inverter, the four latches that count phases until clear falls and the clearb inverter,
+    NMOS then PMOS, pins up."""
+    cell = layout.create_cell("sequencer")
+    gates = [nor2("rstb", "firstb", "first"), nor2("p2", "first", "firstb"), nor2("p1b", "firstb", "setsecond"),
+             nor2("rstb", "secondb", "second"), nor2("setsecond", "second", "secondb"), nor2("p2b", "secondb", "setthird"),
+             nor2("rstb", "thirdb", "third"), nor2("setthird", "third", "thirdb"), nor2("p1b", "thirdb", "setfourth"),
+             nor2("rstb", "fourthb", "fourth"), nor2("setfourth", "fourth", "fourthb"), nor2("rstb", "fourth", "clear")]
+    nmos = [("rstbn", 0.42, 1, "vss", "rst", "rstb")] + [device for n, _ in gates for device in n] + [("clearbn", 0.5, 0.25, "vss", "clear", "clearb")]
+    pmos = [("rstbp", 0.42, 1, "vdd", "rst", "rstb")] + [device for _, p in gates for device in p] + [("clearbp", 1, 0.25, "vdd", "clear", "clearb")]
+    pins, right = row(cell, "nfet", [device[:6] for device in nmos], 0, 0)
+    tap(cell, "p", -0.6, -1.01, right + 0.4, -0.6)
+    pins.append(("vss", -0.4, -0.8))
+    start = right + 1.6
+    more, right = row(cell, "pfet", pmos, start, 0)
+    tap(cell, "n", start - 0.5, -1.01, right + 1.1, -0.6)
+    rect(cell, "nwell", start - 0.7, -1.2, right + 1.3, 3.4)
+    pins += more + [("vdd", right + 0.9, -0.8)]
+    counted = ["first", "firstb", "setsecond", "second", "secondb", "setthird", "third", "thirdb", "setfourth",
+               "fourth", "fourthb"]
+    order = ["vss", "vdd", "rst", "rstb", "p1b", "p2", "p2b"] + counted + ["clear", "clearb"] + [f"mid_{net}" for net in counted + ["clear"]]
+    ports = ["vss", "vdd", "rst", "rstb", "p1b", "p2", "p2b", "clear", "clearb"]
+    reach = [(net, 1.0 + 1.2 * i) for i, net in enumerate(ports)]
+    top = 4.0 + len(order) * 0.6 + 1.0
+    stubs(cell, channel(cell, pins, order, 4.0, 0.6, reach=reach), reach, top)
+    return cell, [(net, x, top) for net, x in reach], right + 1.3
 
 
 # CAPACITOR ARRAY
@@ -484,11 +543,12 @@ def array():
 
 PORTS = ["vinp", "vinn", "x1p", "x1n", "vrefp", "vrefn", "vcm", "vcmi", "v1", "v1b", "p1", "p1b", "p1e", "p2", "p2b",
          "p2e", "rst", "vbp", "vbpc", "vbnc", "vbn", "vdd", "vss"]
-# ctl and refr have only bias tracks beside them, because any coupling from a signal node
-# to the CMFB control node that its twin lacks turns the differential output into a
-# common-mode ripple.
-TRACKS = ["vdd", "vinp", "vinn", "vrefp", "vrefn", "vcm", "v1", "v1b", "p1", "p1b", "p1e", "rpa", "rpb", "rna", "rnb",
-          "p2", "p2b", "p2e", "rst", "rstb", "vcmi", "vbp", "ctl", "refr", "vbpc", "vbnc", "vbn",
+# ctl and the refresh halves sit low in the channel, so their own verticals are short, with bias
+# tracks beside them, because any coupling from a signal node to the CMFB control node that its
+# twin lacks turns the differential output into a common-mode ripple. rst and rstb stay far from
+# ctl, since their one step at the end of reset would shift the sensed level.
+TRACKS = ["vdd", "rpb", "rpa", "rna", "rnb", "vbn", "vbnc", "vbpc", "ctl", "vbp", "vcmi", "vinp", "vinn", "vrefp",
+          "vrefn", "vcm", "v1", "v1b", "p1", "p1b", "p1e", "p2", "p2b", "p2e", "rst", "rstb", "clear", "clearb",
           "vss", "x1p", "x1n", "bp", "bn", "tp", "vgp", "vgn", "tn"]
 
 
@@ -506,6 +566,7 @@ def integ1():
         x += width + 3.0
 
     # BLOCKS ALONG THE CHANNEL
+    # The refresh switches flank the CMFB block, so that the refresh halves stay short.
     cells = {wsw: bootstrap(wsw) for wsw in (1, 2, 6)}
     boot_width = {wsw: cell.bbox().to_dtype(layout.dbu).width() for wsw, (cell, _) in cells.items()}
 
@@ -513,18 +574,20 @@ def integ1():
         cell, ports = cells[wsw]
         place(cell, ports, boot_width[wsw], {"in": source, "out": drain, "on": on, "onb": onb}, mirror=True)
 
-    boot(1, "x1p", "rpa", "p1", "p1b")
-    boot(1, "x1p", "rpb", "p1", "p1b")
-    boot(2, "vcm", "x1p", "rst", "rstb")
+    boot(2, "vcm", "x1p", "clear", "clearb")
     boot(6, "vinp", "bp", "p1", "p1b")
     place(*switches())
     array_x = x
     place(*amplifier(), nets={"inp": "vgp", "inn": "vgn", "outp": "x1p", "outn": "x1n"})
-    place(*cmfb_caps(), nets={"outp": "x1p", "outn": "x1n"})
-    boot(6, "vinn", "bn", "p1", "p1b")
-    boot(2, "vcm", "x1n", "rst", "rstb")
+    boot(1, "x1p", "rpb", "p1", "p1b")
+    boot(1, "x1p", "rpa", "p1", "p1b")
+    place(*cmfb(), nets={"outp": "x1p", "outn": "x1n"})
     boot(1, "x1n", "rna", "p1", "p1b")
     boot(1, "x1n", "rnb", "p1", "p1b")
+    boot(6, "vinn", "bn", "p1", "p1b")
+    boot(2, "vcm", "x1n", "clear", "clearb")
+    boot(1, "x1p", "x1n", "rst", "rstb")
+    place(*sequencer())
 
     # CAPACITOR ARRAY OVER THE CHANNEL
     cell, drops = array()

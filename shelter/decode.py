@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .clock import read_codes
-from .settling import cm_settle_time
+from .settling import SETTLED_COUNT, VCM, cm_settle_time, cm_settling
 from .stages import decision_figures, stage_figures
 from .wave import WaveError, read_wave
 
@@ -123,8 +123,13 @@ def parse(arguments):
     wakeup.add_argument("--decisions", action="store_true",
                         help="also count the decisions against x and those changed while held "
                         "(needs x1p x1n x2p x2n v1 v2 pc p1e p2)")
-    wakeup.add_argument("--cm", action="append",
-                        help="common-mode column, or two columns joined by a comma (default cm1, cm2)")
+    common = modes.add_parser("cm", help="common-mode settling alone, for a short wake-up record")
+    for mode in (wakeup, common):
+        mode.add_argument("--cm", action="append",
+                          help="common-mode column, or two columns joined by a comma (default cm1, cm2)")
+        mode.add_argument("--settled-count", type=positive_count, default=SETTLED_COUNT,
+                          help="ends of each phase, counted back from the last, that give the settled level")
+    common.add_argument("--file", default=argparse.SUPPRESS, help=argparse.SUPPRESS)
     for mode in (dc, wakeup):
         source = mode.add_mutually_exclusive_group(required=True)
         source.add_argument("--expect", type=finite_option, help="input in FS units")
@@ -142,9 +147,27 @@ def wave_path(file):
     return os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
 
 
+def common_modes(options):
+    return [names.split(",") for names in options.cm or ["cm1", "cm2"]]
+
+
+def cm_figures(options, wave):
+    """Worst settling time, and each common mode's own time and settled levels against vcm."""
+    settling = cm_settling(wave, common_modes(options), settled_count=options.settled_count)
+    results = {"cm_settle_us": f"{max(time for time, *_ in settling.values()) * 1e6:.3f}"}
+    for label, (time, end_of_p2, end_of_p1) in settling.items():
+        name = label.replace("+", "_")
+        results[f"{name}_settle_us"] = f"{time * 1e6:.3f}"
+        results[f"{name}_p2_mv"] = f"{(end_of_p2 - VCM) * 1e3:.2f}"
+        results[f"{name}_p1_mv"] = f"{(end_of_p1 - VCM) * 1e3:.2f}"
+    return results
+
+
 def figures(options):
-    expected = options.expect if options.deck is None else bench_input(options.deck)
     wave = read_wave(wave_path(options.file))
+    if options.mode == "cm":
+        return cm_figures(options, wave)
+    expected = options.expect if options.deck is None else bench_input(options.deck)
     codes = read_codes(wave)
     if options.mode == "dc":
         decoded, error = dc_error_pct(codes, expected)
@@ -155,8 +178,7 @@ def figures(options):
 
     decoded, error = wakeup_error_pct(codes, options.settled_length)
     settled, settled_error = settled_error_pct(codes, expected, options.settled_length)
-    common_modes = [names.split(",") for names in options.cm or ["cm1", "cm2"]]
-    settle = cm_settle_time(wave, common_modes)
+    settle = cm_settle_time(wave, common_modes(options), settled_count=options.settled_count)
     results = {"error_pct": f"{error:.4f}", "decoded_fs": f"{decoded:.5f}",
                "settled_error_pct": f"{settled_error:.4f}", "settled_fs": f"{settled:.5f}",
                "cm_settle_us": f"{settle * 1e6:.3f}"}

@@ -33,30 +33,39 @@ def settle_time(times, values, start, tolerance=TOLERANCE, settled_count=SETTLED
     return times[outside[-1] + 1] - start
 
 
-def cm_settle_time(wave, common_modes, vcm=VCM):
-    """Worst settling time over common modes, each a column or a pair of columns averaged.
+def cm_settling(wave, common_modes, vcm=VCM, settled_count=SETTLED_COUNT):
+    """Settling time and settled levels (end of p2, end of p1) of each common mode, by label.
 
-    The ends of p1 and the ends of p2 are each timed against their own settled
-    level. Those levels must lie near vcm and near each other, and the record
-    must start in power-down.
+    Each common mode is a column or a pair of columns averaged. The ends of p1
+    and the ends of p2 are each timed against their own settled level. Those
+    levels must lie near vcm and near each other, and the record must start in
+    power-down.
     """
+    if not common_modes:
+        raise WaveError("no common mode to time")
     start = wake_time(wave, from_power_down=True)
-    worst = 0.0
+    results = {}
     for names in common_modes:
         label = "+".join(names)
-        levels = []
+        levels, worst = [], 0.0
         for rising, phase in ((True, "p2"), (False, "p1")):
             times = clock_edges(wave, rising, start) - BEFORE_EDGE
             values = np.mean([sample(wave, name, times) for name in names], axis=0)
-            level = settled_level(values)
+            level = settled_level(values, settled_count)
             if abs(level - vcm) > LEVEL_TOLERANCE:
                 raise WaveError(f"{label} settles at {level:.4f} V at the end of {phase}, "
                                 f"more than {LEVEL_TOLERANCE * 1e3:.0f} mV from vcm")
             levels.append(level)
-            worst = max(worst, settle_time(times, values, start))
+            worst = max(worst, settle_time(times, values, start, settled_count=settled_count))
 
         gap = abs(levels[0] - levels[1])
         if gap > PHASE_GAP:
             raise WaveError(f"{label} settles {gap * 1e3:.1f} mV apart at the ends of p1 and p2, "
                             f"more than {PHASE_GAP * 1e3:.0f} mV")
-    return worst
+        results[label] = (worst, *levels)
+    return results
+
+
+def cm_settle_time(wave, common_modes, vcm=VCM, settled_count=SETTLED_COUNT):
+    """Worst settling time over the common modes of cm_settling."""
+    return max(time for time, *_ in cm_settling(wave, common_modes, vcm, settled_count).values())

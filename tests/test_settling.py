@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from shelter.settling import cm_settle_time, settle_time
+from shelter.settling import cm_settle_time, cm_settling, settle_time
 from shelter.wave import WaveError
 from synthetic import PERIOD, build, falling, rising
 
@@ -140,3 +140,38 @@ def test_either_phase_away_from_vcm_raises(as_wave, in_p1, in_p2, phase):
     wave = as_wave(build(CODES, pd_fall=WAKE, extra={"cm": cm}, step=PERIOD / 8))
     with pytest.raises(WaveError, match=f"at 0.9280 V at the end of {phase}"):
         cm_settle_time(wave, [["cm"]])
+
+
+def test_each_common_mode_has_its_time_and_phase_levels(as_wave):
+    offset = phase_offset(0.008)
+    extra = {"slow": lambda time: decay(1e-6)(time) + offset(time), "fast": decay(0.25e-6, -0.1)}
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra=extra, step=PERIOD / 8))
+    for order in ([["slow"], ["fast"]], [["fast"], ["slow"]]):
+        results = cm_settling(wave, order, settled_count=16)
+        assert list(results) == [names[0] for names in order]
+        # each time is the later phase's first end past the crossing, so within a period of it
+        assert 1e-6 * np.log(20) < results["slow"][0] < 1e-6 * np.log(20) + PERIOD
+        assert 0.25e-6 * np.log(20) < results["fast"][0] < 0.25e-6 * np.log(20) + PERIOD
+        assert results["slow"][1:] == pytest.approx((0.9, 0.908), abs=1e-4)
+        assert results["fast"][1:] == pytest.approx((0.9, 0.9), abs=1e-4)
+
+
+def test_short_record_settles_against_its_last_samples(as_wave):
+    # The level steps 8 mV down after clock 22 of 40, so the last 16 ends of each phase see the
+    # final level alone. The last 32 mix in the earlier one and put both within 5 mV.
+    def stepped(time):
+        return np.where(time > falling(22), 0.9, 0.908)
+
+    wave = as_wave(build([1, -1] * 20, pd_fall=WAKE, extra={"cm": stepped}, step=PERIOD / 8))
+    time, end_of_p2, end_of_p1 = cm_settling(wave, [["cm"]], settled_count=16)["cm"]
+    assert (end_of_p2, end_of_p1) == pytest.approx((0.9, 0.9), abs=1e-9)
+    assert time == pytest.approx(falling(23) - 1e-9 - WAKE, abs=1e-12)
+    assert cm_settle_time(wave, [["cm"]]) == pytest.approx(falling(3) - 1e-9 - WAKE, abs=1e-12)
+    with pytest.raises(WaveError, match="at least 38"):
+        cm_settle_time(wave, [["cm"]], settled_count=38)
+
+
+def test_no_common_mode_raises(as_wave):
+    wave = as_wave(build(CODES, pd_fall=WAKE, extra={"cm": decay(1e-6)}))
+    with pytest.raises(WaveError, match="no common mode"):
+        cm_settle_time(wave, [])
