@@ -1,15 +1,31 @@
 CPU record
 ==========
 
-CPU time is a budget measured once, not a timed test. The figures below are the wall time
-of each run, from the writing of its deck to the last line of its log, in one clean-clone
-.ci/run of commit 2b702ef on this machine (8 cores, one thread a run, up to eight runs at a
-time, nothing else running). Each run is single-threaded, so its wall time is its CPU time
-plus what it loses to the runs beside it. Every bench that holds the first integrator
-simulates its extraction, with each gate finger its own device and about 1,000 wiring
-capacitors.
+CPU time is a budget measured once, not a timed test. Every figure here was measured on
+one machine (nproc 8, model name AMD EPYC). A run's CPU time moves by up to 40% with what
+else runs beside it: three copies of the same 30-clock deck took 68 s to 99 s each when
+run one or two at a time and 113 s to 118 s when run side by side. Where two variants are
+compared, the counts that ngspice prints (accepted and rejected time points, Newton
+iterations) are the figures to trust, and the CPU times are a guide.
 
-.. list-table::
+Whole check
+-----------
+
+The clean-clone .ci/run of commit 745886f on this machine had not finished when this record
+was written, 56 minutes after it started: apt, the Python environment and the tests took
+about 2 minutes, signoff/integ1.toml (DRC, LVS, extraction and integ1_step at four corners)
+and signoff/integ2.toml about 4 minutes, and the modulator's runs up to its model bench
+about 47 minutes, with eight runs at a time. The agreement bench, the rest of the model's
+mismatch samples and the planted faults were still running. The table gives the wall time
+of each finished run, from the writing of its deck to its last file; with eight runs side
+by side a run's wall time is its CPU time plus what it loses to the others, and these are
+1.5 to 2 times the times of the same runs alone. The first release recorded about 217 CPU
+minutes for the modulator. This step drops the 20 charge_ratio runs and makes integ1_step
+and clkgen_tran cheaper, and adds wake_cm (five runs) and a longer powerdown bench, while
+the drawn CMFB block adds 272 wiring capacitors and the reset sequencers and shorts 61 MOSFETs to
+integ1's extraction, which every whole-circuit run carries.
+
+.. list-table:: Wall time of each run in the clean-clone .ci/run (seconds)
    :header-rows: 1
 
    * - Bench
@@ -17,135 +33,218 @@ capacitors.
      - ss_hot
      - ss_cold
      - ff_hot
-   * - wakeup (384 clocks)
-     - 861 s
-     - 867 s
-     - 914 s
-     - 827 s
-   * - agreement (block decks, 256 clocks, model)
-     - 651 s
-     - 646 s
-     - 680 s
-     - 622 s
-   * - modulator_dc (256 clocks)
-     - 618 s
-     - 591 s
-     - 652 s
-     - 570 s
+   * - wakeup
+     - 1833 s
+     - 1783 s
+     - 2029 s
+     - 1778 s
+   * - modulator_dc
+     - 1365 s
+     - 1402 s
+     - 1585 s
+     - 1406 s
+   * - wake_cm
+     - 151 s
+     - 151 s
+     - 175 s
+     - 149 s
    * - comparator_tran
-     - 156 s
-     - 161 s
-     - 156 s
-     - 153 s
-   * - integ1_step (integ1.toml)
-     - 113 s
-     - 100 s
-     - 116 s
-     - 106 s
-   * - integ1_step (modulator.toml)
-     - 126 s
-     - 124 s
-     - 129 s
-     - 115 s
-   * - model (block decks, 65,536 clocks)
-     - 74 s
-     - 73 s
-     - 77 s
-     - 72 s
-   * - clkgen_tran
-     - 73 s
-     - 75 s
-     - 74 s
-     - 72 s
-   * - ota1_ac
-     - 24 s
-     - 21 s
-     - 40 s
-     - 13 s
-   * - ota2_ac
-     - 11 s
-     - 9 s
-     - 21 s
-     - 9 s
+     - 177 s
+     - 166 s
+     - 164 s
+     - 157 s
+   * - integ1_step
+     - 203 s
+     - 169 s
+     - 210 s
+     - 185 s
    * - powerdown
+     - 
+     - 
+     - 
+     - 112 s
+   * - clkgen_tran
+     - 18 s
+     - 17 s
+     - 17 s
+     - 18 s
+   * - ota1_ac
+     - 83 s
+     - 39 s
+     - 69 s
+     - 28 s
+   * - ota2_ac
+     - 46 s
+     - 12 s
+     - 44 s
+     - 16 s
+
+
+Where the time of a whole-circuit run goes
+------------------------------------------
+
+We profiled the first 30 clocks of modulator_dc at tt on the first-release tree with
+``rusage all`` appended to the deck, alone on the machine: 94.7 s of CPU, 11,532 accepted
+and 1,342 rejected time points and 49,788 Newton iterations. Device evaluation took 67% of
+the analysis, factoring 13%, solving and truncation 3% each.
+
+The time points fall on the phase edges, counted from the time column of the wave file
+over clocks 10 to 28:
+
+.. list-table:: Accepted time points a clock, modulator_dc at tt
+   :header-rows: 1
+
+   * - Part of the clock
+     - First release
+     - Without step_control.inc
+   * - clk rise to pc rise (the p2 family falls)
+     - 82.0
+     - 22.6
+   * - pc high (both comparators regenerate)
+     - 62.5
+     - 19.3
+   * - pc fall to 20 ns after p1e rises (the p1 family rises, Cs1 and Cs2 sample)
+     - 90.1
+     - 26.5
+   * - rest of p1
+     - 35.9
+     - 35.6
+   * - clk fall to p2 rise (the p1 family falls, the non-overlap gap)
+     - 49.0
+     - 48.4
+   * - 50 ns after p2 rises (charge transfer and OTA settling)
+     - 25.8
+     - 25.4
+   * - rest of p2
+     - 30.9
+     - 28.9
+   * - whole clock
+     - 376.2
+     - 206.6
+
+The breakpoints of step_control.inc hold 170 of the 376 points a clock, because ngspice
+cuts the step to a tenth of the breakpoint interval after each breakpoint. Those points are
+cheap: without them the run took 34% less CPU with 25% fewer iterations. The quiet parts of
+both phases hold about 65 points a clock, set by the 5 ns print step, which ngspice also
+takes as its largest step. The rest belong to the phase edges themselves.
+
+The devices that switch at those edges are:
+
+.. list-table:: Devices in the whole-circuit run
+   :header-rows: 1
+
+   * - Block
+     - MOSFETs
+     - Capacitors
+   * - integ1, extracted (first release)
+     - 271, of which 148 are the fingers of OTA1's 13 devices
+     - 1,011 wiring, 58 MIM
+   * - integ1, extracted (this step)
+     - 332
+     - 1,283 wiring
+   * - integ2 with OTA2, schematic
+     - 179
+     - 77 MIM, 90 wire loads
+   * - clkgen
+     - 86, now 78
      -
+   * - two comparators
+     - 62
      -
-     -
-     - 8 s
-   * - switch_sweep, cs1_charge
-     - 1 s or less
-     - 1 s or less
-     - 1 s or less
-     - 1 s or less
+   * - bias
+     - 24
+     - 8 MIM
 
-The model bench runs at the four corners and, for row sndr_mismatch, over 20 samples at
-tt, 67 s to 76 s each and 1,411 s for the samples together. Of a run at tt, the
-charge-ratio deck takes about 52 s, the comparator bisection 8 s, the OTA deck with .noise
-4 s and the model itself, compiled and run for 65,536 clocks with its record read back,
-about 9 s. The agreement bench spends about 75 s of its time on the same block decks and
-the rest on its own 256-clock run of the whole circuit. charge_ratio runs only as the 20
-mismatch samples of row e1_product_mismatch, 51 s to 67 s each (about 9,000 time points),
-1,158 s in all. The combiner's OpenROAD flow took 55 s, its RTL bench under a second, and
-the four planted faults of the modulator 148 s together, most of it the model bench at
-four corners under the Cr2 fault.
+The 18 bootstrapped switches of the first release held 198 of the MOSFETs, and the two
+reset shorts of this step add two more. The combiner's co-simulation costs nothing that we
+can measure: without it the same deck ran 11,175 accepted points and 47,603 iterations
+against 11,173 and 47,408 with it, in 67.4 s against 67.1 s.
 
-Whole check
------------
+What was tried
+--------------
 
-The whole .ci/run took 33.3 minutes of wall time, over the 30 minutes aimed at for CI on 8
-cores. apt, the Python environment, the tests, the drawing of integ1 and
-``signoff run signoff/integ1.toml`` (DRC, LVS, extraction and integ1_step at four corners)
-took about 2.5 minutes, the specification rows of the modulator 28.5 minutes and its
-planted faults 2.5 minutes. Clean-clone runs of commits d261955 and e382ed2, which tidy
-the model bench's code and change documents, took 35.6 minutes each and gave the same
-figures. The modulator's runs add up to about 217 CPU minutes, so the check is bound by the
-sum of CPU time, not by its longest run (wakeup at ss_cold, 15 minutes). A 2-core machine
-would need about four times the wall time.
+Each variant below ran the same 30-clock deck at tt unless it says otherwise. Only
+changes that kept every figure and every quantizer row were kept.
 
-This step added about 72 CPU minutes: the agreement bench's four runs (43 minutes), of
-which the 256-clock run of the whole circuit repeats modulator_dc because benches share no
-results, and the model bench's 24 runs (29 minutes), of which the charge-ratio deck is
-about 70%. What was weighed:
+.. list-table::
+   :header-rows: 1
 
-- The agreement and modulator_dc runs cannot share one simulation, because each row takes
-  its figure from one bench and benches share no results. Both are kept.
-- The model bench takes its coefficients from the charge-ratio deck as it stands, 17
-  clocks after reset at a 5 ns print step, because a shorter fit would give noisier
-  ratios for both the model and row e1_product_mismatch.
-- The OTA deck of the model solves one setup per OTA with one AC sweep for each
-  injection and one .noise, 4 s at tt against 24 s for ota1_ac.
-- signoff starts benches in the order of the rows, so the agreement runs start after the
-  model's 24 runs, about 16.5 minutes into the modulator's check. The cores stay full until
-  the last few minutes, so an earlier start would save little.
+   * - Variant
+     - Points (accepted / rejected), iterations
+     - CPU
+     - Result
+   * - First release (breakpoints, 5 ns print step, trtol 7)
+     - 11,532 / 1,342, 49,788
+     - 94.7 s
+     - reference
+   * - No step control
+     - 6,331 / 1,570, 37,424
+     - 62.6 s
+     - turns decisions (doc/failures.rst)
+   * - 20 ns print step
+     - 10,095 / 1,346, 46,313
+     - 76.1 s
+     - 2 stage-2 decisions turned in 90 clocks at ss_cold; not kept
+   * - A 1 ns sine gated by pc in place of the breakpoints, 20 ns print step
+     - 5,622 / 1,925, 36,639
+     - 52.5 s
+     - with the 5 ns print step still 4 (ss_cold) and 8 (tt) decisions turned in 256
+       clocks; a 0.5 ns sine gave 7 and 9, and a 0.25 ns sine while the latches
+       regenerate gave 18 and 14; not kept
+   * - The same with every block on its schematic
+     - 5,505 / 1,852, 36,738
+     - 35.8 s
+     - 2,820 circuit equations against 3,495 with the extraction
+   * - The same with the extraction's parallel fingers merged into one device each
+       (measurement only, the netlist edited by hand)
+     - 5,673, 36,657
+     - 36.3 s against 48.2 s
+     - the fingers of the drawn OTA1 cost about a quarter of the run
+   * - The same with the extraction's wiring capacitors removed (measurement only)
+     - 5,485, 36,659
+     - 46.4 s against 48.2 s
+     - the wiring capacitors cost little
+   * - Device bypass (``.options bypass=1``) on the sine-gated deck
+     - 5,619 / 1,930, 36,352
+     - 36.2 s against 48.2 s
+     - 21 (ss_cold) and 15 (tt) decisions turned in 256 clocks; not kept
+   * - trtol 10 and 15 on the sine-gated deck
+     - 4,449 and 3,150 accepted, 29,645 and 22,492
+     - 36.9 s and 28.9 s against 48.2 s
+     - with the breakpoints, trtol 15 turned 8 decisions in 90 clocks at ss_cold and
+       trtol 10 none, for 10% fewer points; not kept
+   * - Gear integration on the sine-gated deck
+     - 10,153 / 4,028, 63,225
+     - 80.1 s against 48.2 s
+     - slower
+   * - clkgen without the drivers of p1eb and p2eb, which nothing used
+     - 11,173 / 1,145, 47,408
+     - 67.1 s
+     - kept: 5% fewer iterations and 8 fewer devices
+   * - Bootstrap cores shared by the two switches that pass the same node (integ2's x1
+       sampling, OTA2's refresh), 4 cores fewer
+     - 11,153 / 1,146, 47,300
+     - 117.9 s against 119.1 s side by side
+     - no measurable gain; not kept
 
-Whole-circuit decks
--------------------
+The short benches were cheaper to cut, each checked against its figures:
 
-modulator_dc takes 2.5 s to 3.2 s a clock at ss_cold, 652 s for 256 clocks in the run
-above and 817 s in the clean-clone run of ab74fca, where other runs shared the machine
-with it, against the 7 CPU minutes planned. What sets the cost, and what was tried:
+- integ1_step prints every 2 ns in place of every 0.5 ns: 64.5 s against 105.4 s at
+  ss_hot, settling 75.14 ns against 75.40 ns.
+- clkgen_tran prints every 100 ps in place of 20 ps: 17 s against 68 s at tt, the
+  edge timing within 14 ps.
+- comparator_tran keeps its 20 ps step, because at 100 ps the square-wave-clocked
+  comparator turned 12 decisions.
+- The charge-ratio deck runs once a mismatch sample, inside the model bench, which now
+  prints the ratios as well. Row e1_product_mismatch reads model.e1_product, and the 20
+  separate charge_ratio runs of the first release (1,158 s) are gone.
 
-- ngspice caps the time step at the print step, so the whole-circuit decks and the
-  charge-ratio deck print every 5 ns. The charge-ratio deck at a 1 ns print step took
-  about 200 s a sample in CI, three times what it takes now.
-- The combiner's XSPICE devices set trtol to 1. At trtol 1 and a 0.5 ns print step, 256
-  clocks on the schematic took 34 minutes, and on the extracted integrator modulator_dc at ss_cold had not
-  finished after 40 minutes, nor wakeup at ff_hot after 75.
-- At trtol 7 alone the time step grew to about 1 ns while pc was high, and regenerated
-  comparators swapped their decisions (doc/failures.rst). benches/step_control.inc puts
-  a breakpoint every 0.5 ns for the first 20 ns of each clock, where pc can be high, so
-  trtol stays at 7 elsewhere. A 1 ns spacing still lost a decision at ss_cold; a 0.25 ns
-  spacing kept every decision at 1.6 times the time points of 0.5 ns.
-- Gear integration at trtol 1 kept every decision on the schematic at about twice the run
-  time (doc/failures.rst); with reltol 1e-4 as well, a run at ss_cold had not finished after
-  22 minutes.
-- KLU factors the same matrix in less time than the default solver and is set in every
-  whole-circuit deck.
-- wakeup runs 384 clocks, 64 fewer than the 448 before, which is enough for its settled
-  decode of clocks 256 to 383.
+What is left
+------------
 
-Part of the cost left is the extraction's size: at trtol 3, before the step control,
-modulator_dc at ss_cold took 836 s in CI on the schematic and 1,066 s alone on the
-extraction. The long benches keep ``minutes`` of 45 (modulator_dc) and 70 (wakeup), about
-two and a half times their longest runs in an earlier clean-clone run of this step, which
-shared the machine with other simulations at low priority (1,058 s and 1,779 s at ss_cold).
+The whole-circuit decks keep the breakpoints, trtol 7 and the 5 ns print step, because
+every cheaper step control turned comparator decisions. The 256-clock run is therefore not
+at a third of its first-release cost, and the whole check is not within 100 CPU minutes;
+both stand in signoff/pending as cpu_budget. The measured levers are the devices that
+switch at each edge: the drawn OTA1's 148 fingers, which a layout with fewer and wider
+fingers would cut to a few tens, and the bootstrap cores.

@@ -92,8 +92,10 @@ p2 (clk low)    Cs1 goes to ±ref by v1 into Ci1         Cs2 and Cd2 return to t
 Wake-up follows the same sequence whatever the input or the state left by power-down:
 
 - The host lowers pd and raises rst together, and lowers rst after 8 clocks (3.1 µs). While
-  rst is high the OTA outputs are switched to vcm and their inputs to vcmi, and the CMFB
-  capacitors are precharged.
+  rst is high the OTA inputs are switched to vcmi. Up to the second p1 after the first p2
+  (two to three clocks) each OTA's outputs are also switched to vcm and its CMFB control
+  node to its bias. For the rest of reset a switch holds the two outputs together while the
+  CMFB runs, so the output common mode is at its running level when rst falls.
 - Clocks 0 to 63 after pd falls are wake clocks, and data are valid from clock 64.
 - A DC input is decoded as a triangular average of 192 samples of y from clock 64, with
   weights rising from 1 to 96 and falling back to 1.
@@ -146,8 +148,11 @@ Stage-2 x1 gain over v2 feedback, fitted            1.98 to 2.02  1.9889   1.990
 Stage-2 v1 feedback over v2 feedback, fitted        0.45 to 0.55  0.4995   0.4996   0.4997   0.4990   integ1 extracted
 ==================================================  ============  =======  =======  =======  =======  =================
 
-- The bootstrap device's terminal-pair voltage misses its limit at ff_hot by 7 mV and is
-  listed as unmet in signoff/pending. Every other row is met.
+- The table above comes from the first release and was not rerun in full in this step; the
+  README gives every row from the clean-clone run of commit 745886f. With the edges resolved
+  the bootstrap device's terminal-pair voltage reads 2.004 V at ff_hot against 1.98 V and is
+  recorded out of reach, and the boosted pairs pass vdd by 11 mV at ss_cold; both are listed
+  in signoff/pending.
 - The active-power limit applies at tt alone. The other corners' figures are printed by the
   same testbench and are given for reference.
 - The input-switch row is the switch alone, held to 23 kohm so that the path with the 1 kohm
@@ -183,10 +188,15 @@ Detailed-route violations                              at most 0   0           r
 Power-down current
 ------------------
 
-With pd high and the clock running, the supply current is 0.026 µA at ff_hot (1.98 V,
-125 °C) against a limit of 5 µA. The figure excludes the bench bias supply and the combiner,
-and comes from the powerdown testbench of the same CI run with integ1 extracted. The
-testbench runs at ff_hot alone, the corner of the highest leakage.
+With pd high and the clock running, the supply current is 0.042 µA at ff_hot (1.98 V,
+125 °C) against a limit of 5 µA, from the powerdown testbench of the clean-clone CI run of
+commit 745886f with integ1 extracted. The testbench wakes the modulator as a host does, runs
+it for 8 clocks after reset, raises pd again and averages the current over 8 whole clocks
+from 8.75 clocks later, so every latch holds a real state. The figure excludes the bench
+bias supply and the combiner. The current falls slowly as the floating integrator nodes
+charge toward vdd, to 0.022 µA after a long power-down. Just after entry it is higher at
+ss_hot (0.055 µA in a separate run of this step), and after a long power-down it is highest
+at ff_hot.
 
 Layout
 ------
@@ -302,22 +312,25 @@ pattern noise does. The price in area is a spread of 8 instead of 4.
 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The agreement bench runs the whole modulator on transistors at +0.25 FS for 256 clocks, as
-modulator_dc does, and the model for 256 clocks on the block parameters that the same run
-measured at that corner. Both outputs go through the same triangular decode of 192 clocks
-from clock 64.
+The agreement bench runs the whole modulator on transistors at -0.382 FS for 256 clocks and
+the model for 256 clocks on the block parameters that the same run measured at that corner.
+Both outputs go through the same triangular decode of 192 clocks from clock 64. At this
+input y does not repeat within the decode, so a gain or offset error between model and
+circuit moves the two decodes apart (at +0.25 FS both fall into the same 32-clock pattern and
+agree exactly whatever their errors).
 
-==========================================  ============  =======  =======  =======  =======
-Figure                                      Limit         tt       ss_hot   ss_cold  ff_hot
-==========================================  ============  =======  =======  =======  =======
-Transistor decode (FS)                                    0.25000  0.25000  0.25000  0.25000
-Model decode (FS)                                         0.25000  0.25000  0.25000  0.25000
-Difference (%FS, row model_agreement)       at most 0.5   0        0        0        0
-==========================================  ============  =======  =======  =======  =======
+==========================================  ============  ========  ========
+Figure                                      Limit         tt        ss_cold
+==========================================  ============  ========  ========
+Transistor decode (FS)                                    -0.38209  -0.38166
+Model decode (FS)                                         -0.38230  -0.38144
+Difference (%FS, row model_agreement)       at most 0.5   0.02148   0.02148
+==========================================  ============  ========  ========
 
-At +0.25 FS both loops settle into the same repeating pattern of y, whose triangular
-average is exactly 0.25, so the two decodes agree to the last digit. The figures come from
-the clean-clone CI run of commit 2b702ef.
+These figures come from agreement runs of this step at tt and ss_cold, before the two-step
+reset of the OTAs was added (integ1 extracted, rest schematic). The clean-clone CI run of
+commit 745886f had not finished its agreement runs when this note was written, so the
+ss_hot and ff_hot figures are not given here.
 
 Later work
 ----------

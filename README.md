@@ -23,76 +23,83 @@ average of 192 samples of y after the 64 wake clocks.
 
 ## Results
 
-The figures below come from one `signoff run signoff/modulator.toml` in a clean clone
-(the .ci/run check of commit 2b702ef; the check of e382ed2, after documents and a tidier
-model bench, gave the same figures) at the four corners of
-the specification: tt (1.8 V, 27 °C), ss_hot (1.62 V, 125 °C), ss_cold (1.62 V, -40 °C)
-and ff_hot (1.98 V, 125 °C), the slow corners with resistors and capacitors high and
-ff_hot with them low.
-Worst is the worst corner's figure. Every bench that holds the first integrator
-(integ1_step, modulator_dc, wakeup, powerdown, charge_ratio, and the charge-ratio and
-whole-circuit runs inside the model and agreement benches) simulates its extracted layout,
-capacitance only, with the other blocks on their schematics with estimated wire loads; the
-Source column says which. The SNDR rows come from the behavioural model on the block
-parameters that the same run measured (doc/datasheet.rst). One row is missed and listed in
-signoff/pending.
+The figures below come from the clean-clone .ci/run of commit 745886f on an 8-core machine,
+at the four corners of the specification: tt (1.8 V, 27 °C), ss_hot (1.62 V, 125 °C),
+ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 125 °C), the slow corners with resistors and
+capacitors high and ff_hot with them low. That run had not finished when this record was
+written: the agreement bench, the last mismatch samples of the model bench and the planted
+faults were still running, and the Status column says where a figure comes from another run
+of this step or from the first release. Worst is the worst corner's figure. Every bench that
+holds the first integrator simulates its extracted layout, capacitance only, with the other
+blocks on their schematics with estimated wire loads. The SNDR rows come from the behavioural
+model on the block parameters that the same run measured (doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | At | Source | Status |
 |---|---|---|---|---|---|---|
-| First-integrator settling to 0.05% after a 0.5 V differential step | at most 100 | 75.411 | ns | ss_hot | integ1 extracted, rest schematic | met |
+| First-integrator settling to 0.05% after a 0.5 V differential step | at most 100 | 75.887 | ns | ss_hot | integ1 extracted, rest schematic | met |
 | OTA1 DC gain | at least 60 | 67.434 | dB | ss_cold | schematic | met |
-| OTA1 differential loop phase margin in the integrating phase | at least 60 | 77.892 | deg | ff_hot | schematic | met |
-| OTA1 common-mode loop phase margin | at least 45 | 85.201 | deg | ff_hot | schematic | met |
-| OTA2 differential loop phase margin in the integrating phase | at least 60 | 79.335 | deg | ss_cold | schematic | met |
-| OTA2 common-mode loop phase margin | at least 45 | 78.889 | deg | ss_hot | schematic | met |
-| Decoded +0.25 FS DC error at the typical corner | at most 1 | 0 | %FS | tt | integ1 extracted, rest schematic | met |
-| Decoded +0.25 FS DC error before trim, without mismatch | at most 1 | 0 | %FS | tt | integ1 extracted, rest schematic | met |
-| OTA output common modes within 5 mV after enable | at most 5 | 4.979 | us | tt | integ1 extracted, rest schematic | met |
-| Decoded output 64 clocks after enable against its settled value | at most 1 | 0.0824 | %FS | ss_hot | integ1 extracted, rest schematic | met |
-| Power-down supply current, bench bias and combiner excluded | at most 5 | 0.026076 | uA | ff_hot | integ1 extracted, rest schematic | met |
-| Active analog power | at most 0.8 | 0.42011 | mW | tt | integ1 extracted, rest schematic | met |
-| Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner | at least 72 | 79.82 | dB | ff_hot | model on block parameters (blocks schematic, integ1 extracted) | met |
-| SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 | 80.51 | dB | tt sample 14 | model on block parameters (blocks schematic, integ1 extracted) | met (stretch) |
-| Decoded DC output of the model against the transistor circuit at +0.25 FS | at most 0.5 | 0 | %FS | tt | model against transistors (integ1 extracted, rest schematic) | met |
-| Self-checking combiner bench failures | at most 0 | 0 |  | tt | RTL | met |
-| Unknown combiner outputs after reset | at most 0 | 0 |  | tt | RTL | met |
-| Setup slack at the slow and fast corners, 5% derate | at least 0 | 182.77 | ns | tt | routed combiner | met |
-| Hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1065 | ns | tt | routed combiner | met |
-| Detailed-route violations | at most 0 | 0 |  | tt | routed combiner | met |
+| OTA1 differential loop phase margin in the integrating phase | at least 60 | 78.416 | deg | ff_hot | schematic | met |
+| OTA1 common-mode loop phase margin | at least 45 | 85.754 | deg | ff_hot | schematic | met |
+| OTA2 differential loop phase margin in the integrating phase | at least 60 | 80.492 | deg | ss_cold | schematic | met |
+| OTA2 common-mode loop phase margin | at least 45 | 81.547 | deg | ss_hot | schematic | met |
+| Decoded +0.25 FS DC error at the typical corner | at most 1 | 0.1074 | %FS | tt | integ1 extracted, rest schematic | met |
+| Decoded +0.25 FS DC error before trim, without mismatch | at most 1 | 0.1074 | %FS | tt | integ1 extracted, rest schematic | met |
+| OTA output common modes within 5 mV after enable | at most 5 | 1.854 | us | ff_hot | integ1 extracted, rest schematic | met |
+| Decoded output 64 clocks after enable against its settled value | at most 1 | 0.0283 | %FS | tt | integ1 extracted, rest schematic | met |
+| Power-down supply current, bench bias and combiner excluded | at most 5 | 0.042426 | uA | ff_hot | integ1 extracted, rest schematic | met |
+| Active analog power | at most 0.8 | 0.42104 | mW | tt | integ1 extracted, rest schematic | met |
+| Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner | at least 72 | 79.337 | dB | ff_hot | model on block parameters (integ1 extracted, rest schematic) | met |
+| SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 | not finished | dB |  | model on block parameters (integ1 extracted, rest schematic) | stretch; 80.58 dB or more in the samples finished |
+| Decoded DC output of the model against the transistor circuit at -0.382 FS, an input whose y pattern does not repeat within the decode | at most 0.5 | 0.02148 | %FS | tt, ss_cold | model against transistors (integ1 extracted, rest schematic) | met in the agreement runs of this step at tt and ss_cold; the CI run had not finished |
+| Self-checking combiner bench failures | at most 0 | 0 |  | tt | RTL | met, first-release run |
+| Unknown combiner outputs after reset | at most 0 | 0 |  | tt | RTL | met, first-release run |
+| Setup slack at the slow and fast corners, 5% derate | at least 0 | 182.77 | ns | ss_100C_1v60 | routed combiner | met, first-release run |
+| Hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1065 | ns | ff_n40C_1v95 | routed combiner | met, first-release run |
+| Detailed-route violations | at most 0 | 0 |  |  | routed combiner | met, first-release run |
+| OTA output common modes within 5 mV after enable, 40-clock wake-up | at most 5 | 1.854 | us | tt | integ1 extracted, rest schematic | met |
+| OTA output common modes within 5 mV after enable at ff, 1.98 V, -40 C, 40-clock wake-up | at most 5 | 1.854 | us | ff, 1.98 V, -40 C | integ1 extracted, rest schematic | met |
+| Half of the wake_cm limit, for the margin | at most 2.5 | 1.854 | us | ff_hot | integ1 extracted, rest schematic | met (stretch) |
+| Half of the wake_cm limit at ff, 1.98 V, -40 C, for the margin | at most 2.5 | 1.854 | us | ff, 1.98 V, -40 C | integ1 extracted, rest schematic | met (stretch) |
 | First sampling capacitor Cs1, one side, for kT/C | at least 0.5 | 0.50899 | pF | ff_hot | schematic | met |
-| Bootstrapped input switch over 0.4 V to 1.4 V, at most 24 kohm with the 1 kohm source | at most 23 | 0.8804 | kohm | ss_hot | schematic | met |
+| Bootstrapped input switch over 0.4 V to 1.4 V, at most 24 kohm with the 1 kohm source | at most 23 | 0.87877 | kohm | ss_hot | schematic | met |
 | Reference switch to vrefp, half of the 2 kohm p2 charge path less the 50 ohm source | at most 975 | 568.27 | ohm | ss_cold | schematic | met |
-| Virtual-ground switch at vcmi, the other half of the p2 charge path | at most 975 | 565.84 | ohm | ss_hot | schematic | met |
-| Largest terminal-pair voltage of any bootstrap device, passing 0.3 V to 1.5 V | at most 1.98 | 1.987 | V | ff_hot | schematic | missed |
-| Gap between the p1 and p2 families | at least 2 | 4.322 | ns | ff_hot | schematic | met |
-| p1e and p2e fall ahead of p1 and p2 | at least 1 | 1.9253 | ns | ff_hot | schematic | met |
-| Comparator clock pulse in the gap before p1, longer than the 0.6 ns to 1.4 ns decision at 1 mV | at least 2 | 4.3739 | ns | ff_hot | schematic | met |
-| Every phase held low in power-down with the clock running (1 = held) | at least 1 | 1 |  | tt | schematic | met |
-| Wrong comparator decisions over inputs from 1 mV to 0.6 V of both signs, clocked by a square wave and by the pc pulse of clkgen | at most 0 | 0 |  | tt | schematic | met |
-| Fitted stage-2 x1 gain over the v2 feedback gain, the digital factor 2 within 1% | at least 1.98, at most 2.02 | 1.9885 |  | ff_hot | integ1 extracted, rest schematic | met |
-| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, clocks 64 to 255 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
-| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2 (combiner, Cd2, stage-1 DAC), clocks 64 to 255 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
-| Fitted 2 (Cs2/Cr2) (Cs1/Ci1), the analog factor that cancels the stage-1 error in the combiner, within 1% of 1 | at least 0.99, at most 1.01 | 0.99516 |  | ff_hot | integ1 extracted, rest schematic | met |
-| Fitted stage-2 v1 feedback over v2 feedback, nominally Cd2/Cr2 = 1/2 | at least 0.45, at most 0.55 | 0.49895 |  | ff_hot | integ1 extracted, rest schematic | met |
-| Both differential integrator outputs just before reset is released, from the full-scale state | at most 10 | 0.50804 | mV | ss_hot | integ1 extracted, rest schematic | met |
-| Decode of clocks 256 to 383 after enable against the +0.9 FS input | at most 1 | 0.0481 | %FS | tt | integ1 extracted, rest schematic | met |
-| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, wake-up clocks 64 to 382 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
-| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, wake-up clocks 64 to 382 | at most 0 | 0 |  | tt | integ1 extracted, rest schematic | met |
-| 2 (Cs2/Cr2) (Cs1/Ci1) over 20 mismatch samples, so the first-stage error cancels within 1% | at least 0.99, at most 1.01 | 0.99288 |  | tt sample 12 | integ1 extracted, rest schematic | met |
+| Virtual-ground switch at vcmi, the other half of the p2 charge path | at most 975 | 565.85 | ohm | ss_hot | schematic | met |
+| Largest terminal-pair voltage of any bootstrap device, passing 0.3 V to 1.5 V | at most 1.98 | 2.0037 | V | ff_hot | schematic | missed, pending |
+| Largest boosted pair of the bootstrap (gate to in, out and bottom, top to vdd, pgate to top) less vdd, passing 0.3 V to 1.5 V | at most 0 | 0.011461 | V | ss_cold | schematic | missed, pending |
+| Gap between the p1 and p2 families | at least 2 | 4.269 | ns | ff_hot | schematic | met |
+| p1e and p2e fall ahead of p1 and p2 | at least 1 | 2.0659 | ns | ff_hot | schematic | met |
+| Comparator clock pulse in the gap before p1, longer than the 0.6 ns to 1.4 ns decision at 1 mV | at least 2 | 4.336 | ns | ff_hot | schematic | met |
+| Every phase held low in power-down with the clock running (1 = held) | at least 1 | 1 |  | ss_cold | schematic | met |
+| Timing measures of the clock-generator bench that found no edge | at most 0 | 0 |  | ss_cold | schematic | met |
+| Measures of the comparator bench that found no edge or level | at most 0 | 0 |  | ss_cold | schematic | met |
+| Wrong comparator decisions over inputs from 1 mV to 0.6 V of both signs, clocked by a square wave and by the pc pulse of clkgen | at most 0 | 0 |  | ss_cold | schematic | met |
+| Fitted stage-2 x1 gain over the v2 feedback gain, the digital factor 2 within 1% | at least 1.98, at most 2.02 | 1.9882 |  | ff_hot | integ1 extracted, rest schematic | met |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, clocks 64 to 255 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2 (combiner, Cd2, stage-1 DAC), clocks 64 to 255 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
+| Fitted 2 (Cs2/Cr2) (Cs1/Ci1), the analog factor that cancels the stage-1 error in the combiner, within 1% of 1 | at least 0.99, at most 1.01 | 0.99517 |  | ff_hot | integ1 extracted, rest schematic | met |
+| Fitted stage-2 v1 feedback over v2 feedback, nominally Cd2/Cr2 = 1/2 | at least 0.45, at most 0.55 | 0.49947 |  | ff_hot | integ1 extracted, rest schematic | met |
+| Both differential integrator outputs just before reset is released, from the full-scale state | at most 10 | 0.059313 | mV | ss_hot | integ1 extracted, rest schematic | met |
+| Decode of clocks 256 to 383 after enable against the +0.9 FS input | at most 1 | 0.1442 | %FS | tt | integ1 extracted, rest schematic | met |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, wake-up clocks 64 to 382 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, wake-up clocks 64 to 382 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
+| 2 (Cs2/Cr2) (Cs1/Ci1) over 20 mismatch samples, so the first-stage error cancels within 1% | at least 0.99, at most 1.01 | 0.99565 |  | tt sample 1 | model on block parameters (integ1 extracted, rest schematic) | met in the samples finished |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, agreement run at -0.382 FS, clocks 64 to 255 | at most 0 | 0 |  | tt, ss_cold | model against transistors (integ1 extracted, rest schematic) | met in the agreement runs of this step |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, agreement run at -0.382 FS, clocks 64 to 255 | at most 0 | 0 |  | tt, ss_cold | model against transistors (integ1 extracted, rest schematic) | met in the agreement runs of this step |
 
 ### Drawn first integrator
 
-`signoff run signoff/integ1.toml` in the same clean clone ends in SIGNOFF PASS. It
-simulates integ1_step on the extracted layout (capacitance only) with the blocks that stay
-schematic around it.
+`signoff run signoff/integ1.toml` in the clean-clone .ci/run of commit 745886f ends in
+SIGNOFF PASS. It simulates integ1_step on the extracted layout (capacitance only) with the
+blocks that stay schematic around it.
 
 | Item | tt | ss_hot | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|
-| First-integrator settling to 0.05% after a 0.5 V differential step (ns) | 56.4 | 75.4 | 64.7 | 54.3 | at most 100 | extracted layout |
+| First-integrator settling to 0.05% after a 0.5 V differential step (ns) | 56.7 | 75.9 | 65.2 | 54.7 | at most 100 | extracted layout |
 
 DRC finds no error in the kit's KLayout deck or Magic's full rules, LVS matches, the
-bounding box is 71,883 um² and the extraction holds 2,738 fF of wiring capacitance. The
-planted fault (a Cs1 unit on the wrong top-plate track) fails lvs. Every bench of
+bounding box is 89,671 um² and the extraction holds 3,101 fF of wiring capacitance (71,883
+um² and 2,738 fF before the CMFB was drawn as one shielded block with the reset sequencer).
+The planted fault (a Cs1 unit on the wrong top-plate track) fails lvs. Every bench of
 signoff/modulator.toml that holds integ1 simulates the same extraction, so the
 whole-circuit rows of the first table are on the drawn first integrator.
 
@@ -108,7 +115,7 @@ whole-circuit rows of the first table are on the drawn first integrator.
 | ibias | in | 10 µA | sunk by a diode-connected NMOS, fed from its own supply |
 | clk | in | 2.56 MHz, 50% | p1 (sampling) while high, p2 (integrating) while low |
 | pd | in | CMOS | power-down, active high; every phase and bias line is held off |
-| rst | in | CMOS | integrator reset, active high; raised with pd falling and held 8 clocks |
+| rst | in | CMOS | integrator reset, active high; raised with pd falling and held 8 clocks; the OTAs count its first clocks themselves for their two-step reset |
 | v1, v2 | out | CMOS | quantizer decisions, valid from a few ns after clk rises |
 | vdd, vss | supply | 1.62 V to 1.98 V | |
 
@@ -169,7 +176,7 @@ The project needs these tools on the machine:
 
 | Path | Content |
 |---|---|
-| circuit/ | one SPICE subcircuit a block: ota1, ota2, bias, bootstrap, clkgen, comparator, nand2, nor2 (leaf cells), integ1, integ2, modulator |
+| circuit/ | one SPICE subcircuit a block: ota1, ota2 (each with its reset sequencer), bias, bootstrap, clkgen, comparator, nand2, nor2 (leaf cells), integ1, integ2, modulator |
 | benches/ | ngspice testbenches; ota1_ac.sp and ota2_ac.sp are written by ota_ac_gen.py |
 | model/ | the real-number SystemVerilog model of both stages and the combiner |
 | rtl/ | the combiner and its self-checking testbench |
@@ -177,7 +184,7 @@ The project needs these tools on the machine:
 | shelter/ | decode, SNDR, settling, stage-fit and slack routines used by the benches, and the model and agreement benches (model.py) |
 | tests/ | pytest tests of shelter/, and tests/faults/ with the planted faults |
 | layout/ | the klayout.db script that draws the first integrator, and its picture script |
-| signoff/ | the configurations, the locked limits and the pending list |
+| signoff/ | the configurations (modulator, integ1, and integ2, whose layout is later work), the locked limits, the pending list and the three recorded attempts of bootstrap_stress (records/) |
 | doc/ | the datasheet and its plots (plots.py writes doc/plots/), design review, design failures, the corner, mismatch and CPU records, and the first integrator's layout |
 
 ## Status
@@ -188,6 +195,10 @@ row of the table above is simulated with it; the other blocks are schematics wit
 estimated wire loads. The model takes its parameters from block simulations at each
 corner and mismatch sample, and doc/datasheet.rst gives its SNDR, the noise estimate and
 the coefficient scaling. The corner crossings and the mismatch sweeps are recorded in
-doc/corners.rst and doc/mismatch.rst, and the CPU cost of the sign-off in doc/cpu.rst.
-bootstrap_stress is missed by 7 mV at ff_hot and stays in signoff/pending with its three
-attempts. A sinc decimator and a multi-bit last stage are later work.
+doc/corners.rst and doc/mismatch.rst for the first release and were not rerun in this step, and
+the CPU cost of the sign-off is in doc/cpu.rst.
+Open in signoff/pending: bootstrap_stress, recorded out of reach on three attempts (best
+2.004 V at ff_hot against 1.98 V, a limit equal to the supply that no CMOS gate meets at a
+switching edge); bootstrap_boosted_pairs, 11 mV past vdd at ss_cold; the CPU budget of the
+sign-off (doc/cpu.rst); and the drawn second integrator with its row integ2_settle.
+A sinc decimator and a multi-bit last stage are later work.
