@@ -1,13 +1,29 @@
 SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON = build/venv/bin/python
 PYTHON_PACKAGES = numpy==2.5.5 pytest==9.2.0
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VIN ?= 0.25
 CONFIG = signoff/modulator.toml
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
-# signoff names the run folder after the value as a float (0 becomes 0.0)
-TYPICAL_RUN = build/signoff/modulator.sim.modulator_dc/spec/modulator_dc/tt_vin_fs_$(shell $(PYTHON) -c 'print(float("$(VIN)"))')
+
+# SET-UP CHECKS
+# They run while make reads this file, so that a bad VIN or a missing kit, flow or Python
+# stops every goal before its first step, and before the minutes of build/venv and ngspice.
+# shelter.checks keeps to the standard library, because build/venv may not exist yet.
+CHECKED_GOALS = all gds pytest typical test signoff corners mismatch model-sndr layout logic plots
+SETUP_GOALS = $(filter $(CHECKED_GOALS),$(or $(MAKECMDGOALS),all))
+SETUP_VARIABLES = VIN PDK_ROOT FLOW_HOME PYTHON_EXE SYSTEM_PYTHON
+quote = '$(subst ','\'',$(1))'
+
+ifneq ($(SETUP_GOALS),)
+SETUP := $(shell $(SYSTEM_PYTHON) -B -m shelter.checks $(SETUP_GOALS) \
+	$(foreach name,$(SETUP_VARIABLES),$(if $(filter undefined,$(origin $(name))),,$(call quote,$(name)=$($(name))))))
+ifeq ($(.SHELLSTATUS),1)
+$(error stopped before the first step)
+else ifneq ($(.SHELLSTATUS),0)
+$(error SYSTEM_PYTHON=$(SYSTEM_PYTHON) did not run the set-up checks. It must name Python 3.12 or later with its venv module)
+endif
+endif
 
 # The benches' post steps and the flow script call python3, so the environment's comes first.
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
@@ -26,11 +42,23 @@ build/venv/installed:
 	touch $@
 
 # MAIN JOB
-# The decode is printed even when signoff sim reports a missed row, and either fails the target.
+# Each input has its own run folder. shelter.progress reads the clock count that the
+# co-simulation prints into the ngspice log and reports it every 32 clocks. The decode's
+# verdict is the last line, and a missed row of signoff sim fails it as well.
+TYPICAL_VIN = $(patsubst vin=%,%,$(filter vin=%,$(SETUP)))
+TYPICAL_OUT = build/typical/vin_fs_$(TYPICAL_VIN)
+TYPICAL_CLOCKS = 256
+TYPICAL_ROW = dc_error_tt
+
 typical: all
-	@status=0; \
-	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=$(VIN) || status=1; \
-	SIGNOFF_DIR=$(TYPICAL_RUN) $(PYTHON) -m shelter.decode dc --expect $(VIN) || status=1; \
+	@echo "typical: modulator_dc at tt, input $(TYPICAL_VIN) FS, $(TYPICAL_CLOCKS) clocks on transistors"
+	@echo "typical: signoff sim into $(TYPICAL_OUT)"
+	@rm -rf $(TYPICAL_OUT); status=0; \
+	$(PYTHON) -m shelter.progress $(TYPICAL_OUT) modulator_dc --clocks $(TYPICAL_CLOCKS) & watcher=$$!; \
+	signoff sim $(CONFIG) modulator_dc --corner tt --at vin_fs=$(TYPICAL_VIN) --out $(TYPICAL_OUT) || status=1; \
+	kill $$watcher 2>/dev/null; wait $$watcher 2>/dev/null; \
+	SIGNOFF_DIR=$$(echo $(TYPICAL_OUT)/spec/modulator_dc/tt*) $(PYTHON) -m shelter.decode dc \
+		--expect $(TYPICAL_VIN) --row $(TYPICAL_ROW) $$(test $$status = 0 || echo --signoff-failed) || status=1; \
 	exit $$status
 
 # TESTS
@@ -41,7 +69,8 @@ test: all
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
 
-pytest: all
+# The plot tests draw PNGs, so pytest runs with matplotlib as well.
+pytest: all build/venv/plots-installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -56,11 +85,11 @@ signoff: all
 gds: build/gds/integ1.gds
 
 build/gds/integ1.gds: layout/integ1.py
-	$(LAYOUT_PYTHON) layout/integ1.py
+	$(PYTHON_EXE) layout/integ1.py
 
 layout: all
 	signoff run signoff/integ1.toml
-	$(LAYOUT_PYTHON) layout/integ1_png.py
+	$(PYTHON_EXE) layout/integ1_png.py
 
 # LOGIC
 # The flow runs even when the bench fails, and the target fails if either does.
@@ -91,8 +120,9 @@ mismatch: all
 	signoff sim $(SWEEPS) ota_offset comparator_offset charge_ratio --corner tt --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch
 
 # DATASHEET PLOTS
-# matplotlib is installed for this target alone, so CI and the tests run without it.
-# PLOT_FLAGS passes other inputs to the script (python3 doc/plots.py --help).
+# PLOT_FLAGS passes other inputs to the script (python3 doc/plots.py --help). The inputs
+# are checked before matplotlib is installed, and no PNG is written unless every plot
+# could be drawn.
 PLOT_PACKAGES = matplotlib==3.11.2
 PLOT_FLAGS ?=
 
@@ -100,7 +130,9 @@ build/venv/plots-installed: build/venv/installed
 	build/venv/bin/pip install --quiet --no-cache-dir --disable-pip-version-check $(PLOT_PACKAGES)
 	touch $@
 
-plots: all build/venv/plots-installed
+plots: build/venv/installed
+	$(PYTHON) doc/plots.py --check $(PLOT_FLAGS)
+	$(MAKE) --no-print-directory build/venv/plots-installed
 	$(PYTHON) doc/plots.py $(PLOT_FLAGS)
 
 # MODEL

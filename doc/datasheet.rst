@@ -109,6 +109,38 @@ is +0.9 FS. The upper panel shows the OTA output common modes at the end of each
 against their settled levels, and the lower one the decode of 192 clocks from each clock
 against the settled decode of clocks 256 to 383, with its 1% FS band shaded.
 
+Wake-up timing
+~~~~~~~~~~~~~~
+
+.. image:: plots/timing.png
+
+The diagram comes from the power testbench at tt (integ1 extracted, other blocks
+schematic, +0.25 FS), drawn by doc/plots.py from the run folder of
+``signoff sim sweeps/sweeps.toml power --corner tt``. The modulator starts from the state
+of a long power-down, and the host lowers pd and raises rst together.
+
+==============================================  ==========================================
+Event                                           Time from the fall of pd (tt)
+==============================================  ==========================================
+pd falls, rst rises                             0
+First pc pulse and p1                           at the first high level of clk
+rst falls                                       8 clocks (3.125 µs)
+First y other than the reset value +1           8.26 clocks, the first fall of clk after
+                                                rst falls
+First decisions after reset (clock 8)           8.77 clocks, 8.0 ns after the rise of clk
+Data valid for the decode                       clock 64 (25 µs)
+==============================================  ==========================================
+
+- In this run pd falls while clk is high, so the clock generator starts at once with a
+  p1 of a quarter clock and a pc pulse. A host may lower pd at either level of clk.
+- The comparators fire at every pc from the first clock, also during reset, so v1 and
+  v2 toggle while rst is high. Their decisions then come from integrator outputs held
+  at zero and carry no information. The combiner holds y at +1 while rst_n is low.
+- The combiner takes v1 and v2 at each fall of clk, and y changes 2.7 ns later in the
+  testbench (the XSPICE bridges add 1 ns each). The first y after reset uses the
+  decisions of clock 7, made while rst was still high, which is one more reason why the
+  first 64 clocks are not decoded.
+
 Results by corner
 -----------------
 
@@ -197,6 +229,191 @@ bias supply and the combiner. The current falls slowly as the floating integrato
 charge toward vdd, to 0.022 µA after a long power-down. Just after entry it is higher at
 ss_hot (0.055 µA in a separate run of this step), and after a long power-down it is highest
 at ff_hot.
+
+Supply current by block
+-----------------------
+
+The power testbench instantiates the blocks of the modulator subcircuit with one supply
+source each and runs 64 clocks from the fall of pd at +0.25 FS. Each current is averaged
+over clocks 32 to 63, after the common modes have settled. The quiet current is the mean
+over the settled part of every phase, from 100 ns after each clk edge to 5 ns before the
+next, and the rest of the average is drawn at the switching edges.
+
+======================================  =======  =======  =======  =======
+Block, average supply current (µA)      tt       ss_hot   ss_cold  ff_hot
+======================================  =======  =======  =======  =======
+bias (bias network)                     39.54    39.47    38.26    40.48
+clkgen (clock generator)                6.25     5.76     5.40     7.91
+integ1 (OTA1, switches, DAC gates)      145.19   145.30   140.94   148.52
+of which quiet                          139.64   138.86   135.23   142.51
+integ2 (OTA2, switches, DAC gates)      42.38    43.08    41.07    43.90
+of which quiet                          39.92    39.89    38.93    40.54
+Both comparators                        0.55     0.52     0.48     0.64
+Total                                   233.91   234.15   226.15   241.45
+Analog power (mW)                       0.421    0.379    0.366    0.478
+======================================  =======  =======  =======  =======
+
+The figures come from ``signoff sim sweeps/sweeps.toml power`` at each corner (integ1
+extracted, other blocks schematic). The total at tt agrees with the active_power row of
+modulator_dc (0.420 mW). The 10 µA of ibias comes from the host's own supply and is not
+included. The clock generator and the comparators draw no more than 0.01 µA between the
+edges. 94% of the current is quiet, so the power hardly changes with the clock rate.
+
+From the netlists, the quiet currents divide as follows:
+
+- OTA1, 140 µA: 70 µA in the input-pair tail and 35 µA in each folded branch (25 µA
+  from the fixed top source and 10 µA from the source under CMFB control).
+- OTA2, 40 µA: 20 µA in the tail and 10 µA in each branch (5 µA fixed, 5 µA under CMFB
+  control).
+- Bias network, 40 µA: five legs mirrored from ibias, the vbp stack (10 µA), the vbpc
+  diode (5 µA), the vbn replica (10 µA), the vbnc diode (5 µA) and the vcmi diode
+  (10 µA).
+
+Currents that buy no figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These are the candidates for a redesign that lowers power. Each is a quiet current.
+
+- **The vcmi leg, 10 µA.** In power-down vcmi is pulled to ground, and the leg is sized
+  to recharge the 6.4 pF decoupling and the reset clamps within 2 µs of each wake. While
+  the modulator runs, vcmi only serves as the level of the top plates and the OTA input
+  clamps, and the decoupling holds it across each sampling edge. A leg of 1 µA to 2 µA
+  with a boost during reset, or a vcmi kept charged in power-down, would do the same.
+- **The vbp and vbn legs, 10 µA each.** They set gate voltages and carry no load. Each
+  runs at the current density of the OTA devices, which a diode of half the width at
+  half the current keeps. Their noise reaches every OTA as common mode, because the tail
+  and both top sources share vbp and both sinks share vbn, so halving them costs no
+  differential noise. This saves 10 µA.
+- **The vbpc and vbnc diodes, 5 µA each.** They set the cascode gates. A longer diode at
+  a lower current gives the same level, with the headroom trim of vbpc repeated at
+  ss_cold and ss_hot.
+
+Together the bias network could give up 20 µA to 25 µA of its 40 µA, 9% to 11% of the
+total. The other currents each buy a figure:
+
+- OTA1's 140 µA sets the settling of integ1 (75.4 ns at ss_hot against 100 ns) and the
+  white noise of OTA1, which leads the in-band noise. It can be traded against those
+  margins (SNDR 81.1 dB against 72 dB at tt), not removed.
+- OTA2's 40 µA sets the settling of the second stage, which the fitted stage-2 ratios
+  and the e1 cancellation rows hold within 1%. Its noise is shaped to first order, so
+  the rows and not the noise bound a cut.
+- The switching currents (clkgen 5.4 µA to 7.9 µA, integ1 5.5 µA to 6.4 µA, integ2
+  2.1 µA to 3.4 µA, comparators 0.5 µA) charge the switch gates and capacitors, and buy
+  the switch resistance, non-overlap and edge rows.
+
+Reference and common-mode currents
+----------------------------------
+
+Average currents are over clocks 32 to 63 of the power runs, and the wake figures over
+the reset, from the fall of pd to the ninth rise of clk. A positive current flows out of
+the host's source into the pin. The peaks come from the testbench's 50 ohm sources and
+are given at the resolution of the run. A source of lower impedance gives higher and
+shorter peaks for the same charge.
+
+=====================================  ========  ========  ========  ========
+Current                                tt        ss_hot    ss_cold   ff_hot
+=====================================  ========  ========  ========  ========
+vrefp, average (µA)                    2.03      2.28      2.25      1.81
+vrefp, peak (mA)                       0.80      0.62      0.62      0.92
+vrefn, average (µA)                    -1.82     -2.08     -2.09     -1.60
+vrefn, peak (mA)                       -0.59     -0.45     -0.41     -0.72
+vcm, average (µA)                      0.000     0.000     0.000     0.000
+vcm, peak (mA)                         0.066     0.025     0.051     -0.075
+vrefp during reset, average (µA)       2.08      2.02      2.00      1.65
+vcm during reset, average (µA)         -4.67     -4.22     -4.07     -5.07
+vcm during reset, peak (mA)            0.38      0.19      0.30      -0.54
+=====================================  ========  ========  ========  ========
+
+- The references carry the charge of the stage-1 and stage-2 DACs and of the CMFB
+  refresh capacitors, about 2 µA from vrefp into the circuit and back out through vrefn.
+  The peaks fall at the start of p2, when Cs1 is switched to a reference.
+- vcm carries no average current while the modulator runs (below 1 nA). Its peaks of
+  25 µA to 75 µA are the charge that the moving OTA outputs couple through the off
+  reset clamps. During the first clocks of
+  reset the clamps pull both OTAs' outputs from their power-down levels to vcm, so a vcm
+  source must sink about 5 µA on average and peaks of up to 0.54 mA.
+
+Input load
+----------
+
+The driver sees each input's sampling capacitor (Cs1 with the parasitics of its bottom
+plate) charged at the start of every p1 from the reference level that the previous p2
+left on it, plus a small charge drawn by the bootstrapped switch whatever the step. The
+power runs fit the charge drawn in each clock against that step over clocks 32 to 63:
+
+========================================  ========  ========  ========  ========
+Input load, +0.25 FS                      tt        ss_hot    ss_cold   ff_hot
+========================================  ========  ========  ========  ========
+Sampled capacitance, vinp (pF)            0.706     0.786     0.786     0.630
+Sampled capacitance, vinn (pF)            0.715     0.798     0.796     0.640
+Charge drawn whatever the step, vinp (pC) 0.106     0.102     0.091     0.109
+Largest charge in a clock, vinp (pC)      0.547     0.606     0.585     0.506
+Peak current, vinp, 1 kohm source (mA)    0.33      0.23      0.20      0.35
+Average current, vinp (µA)                0.272     0.260     0.233     0.278
+Average current, vinn (µA)                0.242     0.236     0.201     0.242
+========================================  ========  ========  ========  ========
+
+- The sampled capacitance follows the corner of the MIM capacitors (0.63 pF to 0.80 pF).
+- The loop returns the charge of Cs1 on average, because the mean reference level that
+  v1 selects equals the input. So the average input current is the charge drawn
+  whatever the step, about 0.1 pC a clock (0.2 µA to 0.3 µA a side), and the input
+  has no equivalent resistance in the usual sense. Each clock still draws a kick of up
+  to 0.71 pF × 1 V, about 0.8 pC, at the ends of full scale, which the driver must
+  settle within p1 (about 185 ns). Through the 1 kohm source and the input switch the
+  time constant is 1.1 ns to 1.5 ns.
+- At +0.5 FS, the peak of a -6 dBFS sine, the overload runs read 0.286 µA and 0.221 µA
+  average at tt, a sampled capacitance of 0.706 pF and 0.715 pF, and a largest charge
+  of 0.64 pC in a clock. A -6 dBFS sine at 10 kHz moves by at most 1.2% of full scale
+  in a clock, so each clock draws as at DC at the input of the moment, and the average
+  current lies between the figures at 0 and ±0.5 FS. The sine was not run on
+  transistors, because one period is 256 clocks.
+
+Overload
+--------
+
+Beyond ±1 FS the first stage cannot balance its input. v1 stays at one level, x1 ramps
+by 0.25 (u - 1) V a clock (0.05 V at 1.2 FS) until OTA1 runs out of swing, and x2
+follows to its own limit. Once both stages have saturated, y is +1 at every clock (from
+clock 47 at tt), so the output holds full scale and neither wraps nor changes sign. The
+32-clock decode of the overload clocks reads above 1 only because it includes the
+clocks before saturation. When the input returns, x1 ramps
+back by 0.25 (1 - u) V a clock, and the modulator has recovered once both integrator
+outputs are back within ±0.5 V, the swing to which the coefficients were scaled. From
+then on the loop is in a state that it also reaches in normal operation, so a decode
+started there is valid.
+
+The overload testbench runs 120 clocks from the fall of pd: +0.5 FS up to clock 39,
++1.2 FS for clocks 40 to 71 (vinp at 1.5 V and vinn at 0.3 V, the ends of the range
+over which the switches are checked), and +0.5 FS again from clock 72.
+
+===================================================  ======  ======  =======  ======
+Overload at +1.2 FS for 32 clocks, back to +0.5 FS   tt      ss_hot  ss_cold  ff_hot
+===================================================  ======  ======  =======  ======
+v1 high in the overload (% of clocks)                100     100     100      100
+Largest x1 (V, differential)                         1.673   1.471   1.530    1.750
+Largest x2 (V, differential)                         1.756   1.532   1.553    1.936
+Clocks until x1 stays within ±0.5 V                  11      9       10       11
+Clocks until v1 first falls                          15      13      14       15
+Clocks until x2 stays within ±0.5 V (recovery)       15      13      14       17
+32-clock decode before the overload (FS)             0.4853  0.4853  0.4853   0.4779
+32-clock decode of the overload clocks (FS)          1.0294  1.0441  1.0441   1.0294
+32-clock decode from the recovery (FS)               0.4706  0.4706  0.4706   0.4706
+===================================================  ======  ======  =======  ======
+
+- The 32-clock triangular decode at +0.5 FS reads within 3% of the input whatever the
+  state, so the two decodes show that the output returns to the input's level, not the
+  decode's 1% accuracy. Both stages decided no clock against their integrator outputs
+  and changed none while held.
+- The recovery time grows with the level after the return, as x1 ramps back by
+  0.25 (1 - u) V a clock. From the saturated 1.7 V it takes about 5 clocks at 0 FS,
+  10 at +0.5 FS and 48 at +0.9 FS, plus about 2 clocks for OTA1 to leave saturation
+  and 4 to 6 for x2. Output from the clocks before the recovery must be left out of a
+  decode. Only the return to +0.5 FS was run on transistors.
+- x1 still grows by 0.01 V a clock at the end of the 32 overload clocks at tt, so a
+  longer overload adds up to a clock.
+- The input of ``make typical VIN=2`` puts vinn at -0.1 V and vinp at 1.9 V, outside
+  the range over which the switches are checked. It is not a rated condition. The
+  loop does the same as at 1.2 FS.
 
 Layout
 ------

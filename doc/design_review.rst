@@ -222,8 +222,8 @@ Review of the first release
 ---------------------------
 
 A third review ran .ci/run of the first release in a clean clone on a slower machine,
-read the netlists, waveforms and model, and tried the README as a new user would. The
-cases below are those taken in this step.
+read the netlists, waveforms and model, and tried the README as a new user would. T8 and
+T12 to T15 were taken first, and T1 to T7 and T9 to T11 in the step after.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +300,81 @@ cases below are those taken in this step.
        of reach. bootstrap_boosted_pairs -0.053, -0.008, +0.011 and -0.124 V at tt,
        ss_hot, ss_cold and ff_hot, open at ss_cold. ``signoff run --release`` on a
        scratch configuration shows the first row open and out of reach.
+
+   * - T3
+     - make typical printed nothing for the 35 minutes of its transient, the README gave
+       no duration, and the last line was a bare figure.
+     - minor
+     - make typical prints what runs and where its log is, and shelter/progress.py reports
+       the clock count every 32 clocks. The count comes from combiner_progress, a monitor
+       compiled into the co-simulation image beside combiner_cosim, because signoff starts
+       ngspice with its own progress lines off. The monitor schedules no event, and the
+       256-clock wave at tt was byte for byte the wave without it. The last line gives
+       the input, the decode, the error, the limit of dc_error_tt and PASS or FAIL.
+     - tests/test_typical.py. make typical at tt: 1,227 s of CPU, last line "DC input
+       +0.25 FS: decoded +0.24893 FS, error 0.1074 %FS, limit 1 %FS (dc_error_tt), PASS".
+       Each target's CPU time is in the README.
+   * - T4
+     - make typical VIN=2 ran for 32 minutes before it failed, and VIN=abc or an empty
+       VIN opened with a Python traceback and still started ngspice.
+     - minor
+     - shelter/checks.py checks VIN while make reads the Makefile: a plain finite number
+       from -1 to 1, or the line names VIN and its range and make stops.
+     - tests/test_checks.py and tests/test_make.py: abc, an empty value, nan, inf and 2
+       each stop within a second, start no tool and write no file.
+   * - T5
+     - In a fresh clone without PYTHON_EXE the layout step failed on a missing klayout
+       module, and a missing kit surfaced as a Magic error that never named PDK_ROOT.
+     - minor
+     - The same check names PDK_ROOT (a sky130A kit under it), FLOW_HOME (the flow's
+       Makefile) and PYTHON_EXE (a full path that imports klayout) for each target that
+       needs them. .ci/run sets PYTHON_EXE where the machine has not, and checks it.
+     - tests/test_checks.py and tests/test_make.py, with the made-up kit nokit. The
+       README lists each variable and what a missing one prints.
+   * - T6
+     - make plots overwrote four tracked PNGs before it found a missing run folder, and
+       every make typical emptied the run folder of the previous input.
+     - minor
+     - doc/plots.py checks every input before matplotlib is installed, names the command
+       that makes a missing one, draws every plot in memory and writes a PNG only when
+       its bytes change. make typical writes into build/typical/vin_fs_VIN. The layout
+       picture gave the same bytes in ten renders here, and integ1_png.py now writes it
+       the same way.
+     - tests/test_make.py: a missing run folder, a garbled input and the same input twice,
+       each checked for the files it leaves.
+   * - T7
+     - The datasheet had no wake-up timing diagram, no current drawn from vrefp, vrefn
+       and vcm, no input load for the driver, and no statement of what happens beyond
+       ±1 FS.
+     - minor
+     - The power testbench runs the whole circuit for 64 clocks from power-down with one
+       supply source per block and prints the reference, vcm and input currents, with
+       the sampled capacitance fitted from the charge of each clock. doc/plots.py draws
+       the wake-up diagram from its run at tt. The overload testbench runs 120 clocks
+       with 32 clocks at +1.2 FS and prints the integrator extremes and the clocks to
+       recovery.
+     - power and overload in sweeps/sweeps.toml at the four corners, tests/test_loads.py
+       and tests/test_overload.py. vrefp 1.8 µA to 2.3 µA, input 0.63 pF to 0.80 pF
+       sampled, recovery within 13 to 17 clocks of a return to +0.5 FS, with y held at
+       +1 through the overload.
+   * - T10
+     - Every interdigitated row of the drawn integ1 ends on the same device at both ends,
+       and the top-plate tracks are not mirrored (vgp to x1p 4.95 fF against vgn to x1n
+       0.51 fF, x1p to vss 89.3 fF against x1n 56.4 fF).
+     - known, for the redraw
+     - Recorded in the First integrator layout note with the twelve largest P and N
+       differences, listed by shelter/symmetry.py. The fix belongs to the compact
+       redraw.
+     - charge_ratio at tt on the extraction and on a copy with mirrored means, at ±0.6 FS:
+       -0.95 mV against +0.05 mV of input-referred offset, gain within 0.03%, the e1
+       product within the fit's own repeatability. tests/test_symmetry.py.
+   * - T11
+     - The bias network drew as much as OTA2, the vcmi leg ran 10 µA only to recharge
+       its decoupling at each wake, and the datasheet gave no breakdown.
+     - minor
+     - The power testbench gives each block's current at the four corners, and the
+       datasheet names the quiet currents that buy no figure (the vcmi leg, the vbp and
+       vbn legs, the vbpc and vbnc diodes, 20 µA to 25 µA in all) as candidates for the
+       redesign. No circuit was changed.
+     - power at tt: bias 39.5 µA, clkgen 6.3 µA, integ1 145.2 µA, integ2 42.4 µA,
+       comparators 0.55 µA, 233.9 µA and 0.421 mW. At ff_hot 241.5 µA and 0.478 mW.

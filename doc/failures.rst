@@ -265,6 +265,14 @@ These were met while layout/integ1.py was drawn. Figures come from the extractio
   the enclosure that the rules ask of their landing. Fix: larger met4 and met5 landing
   pads around each via4.
 
+- **Offset from an unmirrored layout.** The top-plate and phase tracks of the drawn
+  integ1 are not mirrored about the differential path (x1p to vss 89 fF against x1n 56 fF,
+  p1e to vgn 1.5 fF against vgp 0.08 fF, p2b to v1 4.1 fF against v1b 0.26 fF). The
+  charge-ratio testbench on the extraction reads -0.95 mV of input-referred offset at tt,
+  and +0.05 mV on a copy with every coupling and its mirror set to their mean, so the
+  layout causes most of the 0.107% FS dc_error. Fix: the compact redraw mirrors the
+  tracks (First integrator layout note, Known asymmetries). Not fixed in this step.
+
 Behavioural model
 -----------------
 
@@ -278,3 +286,17 @@ schematic.
   half the differential output, as in ota_offset, so the OTA sits at its offset. The
   figures without mismatch did not move. ota1_ac and ota2_ac keep the old hold, because
   they run without mismatch.
+
+Testbenches
+-----------
+
+- **Supply ammeters slowed the whole circuit over tenfold.** The first power testbench
+  split the supply with zero-volt sources in series with one source. At tt, 64 clocks
+  did not finish within 30 minutes, and a 2 µs cut had not finished after 7 minutes of
+  CPU, against 25 s for the same cut with one supply source per block. Fix: each block
+  has a supply source of its own.
+- **Supply currents ring between time points.** An ideal source driving a capacitive
+  node rings from one time point to the next under the trapezoidal rule, by ±50 µA
+  through p2. A median of the points read -12 µA and +35 µA for the clock generator at
+  ss_hot. Fix: every supply figure is taken from the integrated charge, in which the
+  ringing cancels.

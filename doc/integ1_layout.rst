@@ -68,6 +68,113 @@ Matching
   right, so the virtual grounds mirror each other. The bottom plates go down through via2
   to met2 lines under the array.
 
+Known asymmetries
+-----------------
+
+The layout is not yet mirrored about the differential signal path, and we keep the cases
+here until the compact redraw mends them.
+
+- Every interdigitated row ends on the same device at both ends: inp in the input pair,
+  xsinkp in the folding sinks and topp in the top and CMFB sources. The edge fingers see a
+  different diffusion and poly neighbourhood from the inner ones, so their mismatch falls on
+  one side. No row has dummy end fingers.
+- The top-plate tracks are not mirrored. `python3 -m shelter.symmetry
+  build/extracted/integ1.spice` pairs each extracted coupling with its mirror image (vinp,
+  bp, tp, vgn and x1p against vinn, bn, tn, vgp and x1n, v1 against v1b, and the OTA's and
+  CMFB's P and N nodes) and lists the largest differences:
+
+.. list-table:: Largest P and N side differences of the extraction, fF
+   :header-rows: 1
+
+   * - Coupling
+     - fF
+     - Mirror
+     - fF
+   * - x1p to vss
+     - 89.27
+     - x1n to vss
+     - 56.40
+   * - vgn to vss
+     - 36.72
+     - vgp to vss
+     - 25.28
+   * - tn to vgp
+     - 14.61
+     - tp to vgn
+     - 6.58
+   * - x1n to vbpc
+     - 17.22
+     - x1p to vbpc
+     - 9.73
+   * - bn to x1n
+     - 11.37
+     - bp to x1p
+     - 5.19
+   * - bp to x1n
+     - 7.38
+     - bn to x1p
+     - 1.99
+   * - vgn to tail
+     - 11.83
+     - vgp to tail
+     - 7.14
+   * - vgp to x1p
+     - 4.95
+     - vgn to x1n
+     - 0.51
+   * - v1 to p2b
+     - 4.06
+     - v1b to p2b
+     - 0.26
+   * - vgp to vcmi
+     - 4.81
+     - vgn to vcmi
+     - 1.03
+   * - bn to p1e
+     - 1.74
+     - bp to p1e
+     - 0.13
+   * - vgn to p1e
+     - 1.49
+     - vgp to p1e
+     - 0.08
+
+We measured what the asymmetry costs with the charge-ratio testbench (both stages for
+sixteen clocks after reset, tt) on the extraction and on a copy in which each coupling and
+its mirror were set to their mean (`python3 -m shelter.symmetry ... --write`). It ran at
++0.6 FS and, with the deck's two input sources swapped, at -0.6 FS. The stage-1 fit over
+the sixteen clocks gives the input as the integrator sees it, so the two inputs separate
+an offset from a gain error.
+
+.. list-table:: Cost of the asymmetry, charge-ratio testbench at tt on the extraction of the committed layout
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Mirrored means
+   * - Stage-1 input at +0.6 FS, mV
+     - 598.86
+     - 599.69
+   * - Stage-1 input at -0.6 FS, mV
+     - -600.77
+     - -599.60
+   * - Input-referred offset, mV
+     - -0.95
+     - +0.05
+   * - Input gain
+     - 0.99969
+     - 0.99941
+   * - 2 (Cs2/Cr2) (Cs1/Ci1) at +0.6 / -0.6 FS
+     - 0.99624 / 0.99583
+     - 0.99664 / 0.99497
+
+The asymmetry costs about 1 mV of input-referred offset (0.1% FS), which is most of the
+0.107% FS dc_error that the sign-off reads at tt. Its effect on the e1 cancellation
+product lies within the fit's own repeatability (0.0009 between the two inputs of one
+netlist), and on the input gain within 0.03%. The couplings from p1e to bn and vgn and from
+p2b to v1 inject charge onto one side only at each phase edge, and they are the likely
+source of the offset. The compact redraw must mirror these tracks.
+
 Checks
 ------
 

@@ -1,9 +1,12 @@
 """Writes the datasheet's PNGs in doc/plots/ from the model's records in build/model_sndr/,
-the integ1_step run folder of signoff/integ1.toml at ss_hot and the wakeup run folder of
-signoff/modulator.toml at tt (each can be named on the command line)."""
+the integ1_step run folder of signoff/integ1.toml at ss_hot, the wakeup run folder of
+signoff/modulator.toml at tt and the power run folder of sweeps/sweeps.toml at tt (each can be
+named on the command line)."""
 
 import argparse
+import io
 import math
+import os
 import re
 import sys
 from contextlib import contextmanager
@@ -14,11 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 # The script runs from doc/, so the project root is put on the path for shelter.
 sys.path.insert(0, str(ROOT))
 
-import matplotlib  # noqa: E402
-
-matplotlib.use("Agg")
-
-import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from shelter import model  # noqa: E402
@@ -43,6 +41,14 @@ SETTLE_VIEW = (-20e-9, 300e-9)    # from the fall of clk that starts the long p2
 WAKE_SETTLED_LENGTH = 128   # the settled decode of signoff/modulator.toml, clocks 256 to 383
 WAKE_ERROR = 0.01           # of full scale
 CM_VIEW = 10e-6
+
+TIMING_VIEW = (-1.0, 16.0)   # clocks from the fall of pd
+TIMING_TRACES = ("clk", "pd", "rst", "v1", "v2")
+TIMING_HEIGHT = 0.7          # of the one-unit row pitch
+
+
+# matplotlib is imported only once the inputs are found, so that the check runs without it.
+plt = None
 
 
 class InputError(ValueError):
@@ -138,15 +144,18 @@ def shown(path):
         return str(path)
 
 
-def save(figure, source, path):
+def save(figure, source):
+    """The figure as PNG bytes, which main writes once every plot has been drawn."""
     figure.text(0.01, 0.01, source, fontsize=FOOTNOTE, color="0.35")
-    figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
+    picture = io.BytesIO()
+    figure.savefig(picture, format="png", dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(figure)
+    return picture.getvalue()
 
 
 # MODEL SPECTRUM
 
-def spectrum_plot(options, path):
+def spectrum_plot(options):
     record = read_record(options.spectrum)
     output = record["y"]
     with reading(options.spectrum):
@@ -172,13 +181,13 @@ def spectrum_plot(options, path):
     axes.grid(True, which="major", linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, f"Model, {options.model_run or shown(options.spectrum)}, "
-         f"{len(output)} clocks, Hann window", path)
+    return save(figure, f"Model, {options.model_run or shown(options.spectrum)}, "
+                f"{len(output)} clocks, Hann window")
 
 
 # SNDR AGAINST LEVEL
 
-def levels_plot(options, path):
+def levels_plot(options):
     table = read_table(options.levels, LEVEL_COLUMNS)
     order = np.argsort(table["level_dbfs"])
     level, sndr = table["level_dbfs"][order], table["sndr_db"][order]
@@ -194,12 +203,12 @@ def levels_plot(options, path):
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, f"Model, {options.model_run or shown(options.levels)}", path)
+    return save(figure, f"Model, {options.model_run or shown(options.levels)}")
 
 
 # INTEGRATOR HISTOGRAMS
 
-def histograms_plot(options, path):
+def histograms_plot(options):
     records = [(Path(name).stem.removeprefix("scaling_"), read_record(name)) for name in options.histograms]
     largest = max(np.max(np.abs(record[state])) for _, record in records for state in ("x1", "x2"))
     limit = max(1.0, math.ceil(largest * 10) / 10)
@@ -222,12 +231,12 @@ def histograms_plot(options, path):
     panels[0].legend(loc="upper left", fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     files = ", ".join(shown(name) for name in options.histograms)
-    save(figure, f"Model, {options.model_run or files}", path)
+    return save(figure, f"Model, {options.model_run or files}")
 
 
 # FIRST-INTEGRATOR SETTLING
 
-def settling_plot(options, path):
+def settling_plot(options):
     folder = Path(options.integ1)
     wave = run_wave(folder)
     with reading(folder):
@@ -280,7 +289,7 @@ def settling_plot(options, path):
     lower.legend(loc="upper right", fontsize=7)
     upper.set_title("integ1 step settling")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, f"{options.integ1_run or shown(folder)}, integ1 extracted", path)
+    return save(figure, f"{options.integ1_run or shown(folder)}, integ1 extracted")
 
 
 # WAKE-UP
@@ -295,7 +304,7 @@ def phase_ends(wave, name, start):
     return ends
 
 
-def wakeup_plot(options, path):
+def wakeup_plot(options):
     folder = Path(options.wakeup)
     wave = run_wave(folder)
     corner = options.wakeup_corner or folder.name
@@ -352,8 +361,91 @@ def wakeup_plot(options, path):
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.3)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, f"{options.wakeup_run or shown(folder)}, {corner}, integ1 extracted, "
-         f"other blocks schematic", path)
+    return save(figure, f"{options.wakeup_run or shown(folder)}, {corner}, integ1 extracted, "
+                f"other blocks schematic")
+
+
+# WAKE-UP TIMING
+
+def code_levels(wave, vdd):
+    """y as a two's-complement number at every time point, each bit against half of vdd."""
+    bits = [column(wave, f"y{bit}") > vdd / 2 for bit in range(4)]
+    return bits[0] * 1 + bits[1] * 2 + bits[2] * 4 - bits[3] * 8
+
+
+def bus_segments(time, codes):
+    """(start, end, code) for each stretch of constant y."""
+    changes = np.flatnonzero(np.diff(codes)) + 1
+    starts = np.concatenate([[0], changes])
+    ends = np.concatenate([changes, [len(codes) - 1]])
+    return [(time[start], time[end], int(codes[start])) for start, end in zip(starts, ends)]
+
+
+def timing_plot(options):
+    folder = Path(options.timing)
+    wave = run_wave(folder)
+    with reading(folder):
+        start = wake_time(wave, from_power_down=True)
+        edges = clock_edges(wave, True, start)
+        time = column(wave, "time")
+        vdd = column(wave, "vdd")
+        levels = {name: column(wave, name) / vdd for name in TIMING_TRACES}
+        codes = code_levels(wave, vdd)
+        falls = crossings(time, column(wave, "rst"), vdd / 2, rising=False)
+    if len(edges) < TIMING_VIEW[1] + 1:
+        raise InputError(f"{folder}: {len(edges)} clocks after the fall of pd, "
+                           f"the diagram shows {TIMING_VIEW[1]:g}")
+    period = float(np.median(np.diff(edges)))
+    falls = falls[falls > start]
+    if not len(falls):
+        raise InputError(f"{folder}: rst never falls after the fall of pd")
+    release = float((falls[0] - start) / period)
+    clocks = (time - start) / period
+    view = (clocks >= TIMING_VIEW[0]) & (clocks <= TIMING_VIEW[1])
+
+    figure, axes = plt.subplots(figsize=SIZE)
+    rows = len(TIMING_TRACES) + 1
+
+    # LOGIC TRACES
+    for row, name in enumerate(TIMING_TRACES):
+        base = rows - 1 - row
+        axes.plot(clocks[view], base + TIMING_HEIGHT * levels[name][view], color="black",
+                  linewidth=0.8)
+        axes.text(TIMING_VIEW[0] - 0.3, base + TIMING_HEIGHT / 2, name, ha="right", va="center",
+                  fontsize=9)
+
+    # Y AS A BUS
+    inside = np.flatnonzero(view)
+    for first, last, code in bus_segments(clocks[inside], codes[inside]):
+        width = last - first
+        slant = min(0.08, width / 4)
+        middle = TIMING_HEIGHT / 2
+        outline = [(first, middle), (first + slant, TIMING_HEIGHT), (last - slant, TIMING_HEIGHT),
+                   (last, middle), (last - slant, 0), (first + slant, 0), (first, middle)]
+        axes.plot(*zip(*outline), color="black", linewidth=0.8)
+        if width > 0.4:
+            axes.text((first + last) / 2, TIMING_HEIGHT / 2, f"{code:+d}", ha="center", va="center",
+                      fontsize=7)
+    axes.text(TIMING_VIEW[0] - 0.3, TIMING_HEIGHT / 2, "y", ha="right", va="center", fontsize=9)
+
+    # EVENTS
+    for at, label in ((0.0, "pd falls"), (release, "rst falls")):
+        axes.axvline(at, color="tab:red", linestyle=":", linewidth=0.8)
+        axes.text(at + 0.1, rows - 0.05, label, color="tab:red", fontsize=7, va="top")
+
+    axes.set_xlim(TIMING_VIEW[0] - 2.2, TIMING_VIEW[1])
+    axes.set_ylim(-0.3, rows)
+    axes.set_yticks([])
+    axes.set_xticks(np.arange(0, TIMING_VIEW[1] + 1, 2))
+    axes.set_xlabel(f"clocks of {period * 1e9:.3f} ns from the fall of pd")
+    for side in ("left", "right", "top"):
+        axes.spines[side].set_visible(False)
+    axes.set_title("Wake-up timing")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+
+    corner = options.timing_corner or folder.name
+    return save(figure, f"{options.timing_run or shown(folder)}, power testbench, {corner}, "
+                f"integ1 extracted, other blocks schematic")
 
 
 # COMMAND LINE
@@ -364,7 +456,68 @@ PLOTS = {
     "histograms": histograms_plot,
     "integ1_settling": settling_plot,
     "wakeup": wakeup_plot,
+    "timing": timing_plot,
 }
+
+MODEL_MAKER = "make model-sndr writes it"
+INTEG1_MAKER = "signoff run signoff/integ1.toml (or make layout) writes it"
+WAKEUP_MAKER = ("the whole sign-off of signoff/modulator.toml (make signoff) writes it, "
+                "or PLOT_FLAGS='--wakeup FOLDER' names another wakeup run")
+TIMING_MAKER = ("signoff sim sweeps/sweeps.toml power --corner tt writes it, "
+                "or PLOT_FLAGS='--timing FOLDER' names another power run")
+
+
+def inputs(options, name):
+    """The files that a plot reads, as (run folder or None, file, the command that makes it)."""
+    if name == "spectrum_model":
+        return [(None, Path(options.spectrum), MODEL_MAKER)]
+    if name == "sndr_level":
+        return [(None, Path(options.levels), MODEL_MAKER)]
+    if name == "histograms":
+        return [(None, Path(path), MODEL_MAKER) for path in options.histograms]
+    if name == "integ1_settling":
+        folder = Path(options.integ1)
+        return [(folder, folder / file, INTEG1_MAKER) for file in ("wave.txt", "run.log")]
+    if name == "timing":
+        folder = Path(options.timing)
+        return [(folder, folder / "wave.txt", TIMING_MAKER)]
+    folder = Path(options.wakeup)
+    return [(folder, folder / "wave.txt", WAKEUP_MAKER)]
+
+
+def missing_inputs(options, names):
+    """One line for each missing file or run folder."""
+    missing = {}
+    for name in names:
+        for folder, path, maker in inputs(options, name):
+            if folder is not None and not folder.is_dir():
+                missing[folder] = f"the run folder {shown(folder)} does not exist, and {maker}"
+            elif not path.is_file():
+                missing[path] = f"{shown(path)} does not exist, and {maker}"
+    return list(missing.values())
+
+
+def load_pyplot():
+    global plt
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    plt = matplotlib.pyplot
+
+
+def write_changed(path, picture):
+    """Write the PNG unless the file already holds exactly these bytes."""
+    try:
+        if path.read_bytes() == picture:
+            return False
+    except FileNotFoundError:
+        pass
+    partial = path.with_name(path.name + ".part")
+    partial.write_bytes(picture)
+    os.replace(partial, path)
+    return True
 
 
 def parse(arguments):
@@ -387,26 +540,54 @@ def parse(arguments):
     parser.add_argument("--wakeup-corner",
                         help="corner in the footnote (default: the folder's name)")
     parser.add_argument("--wakeup-run", help="run named in the footnote (default: the folder)")
+    parser.add_argument("--timing", help="power run folder for the wake-up timing diagram",
+                        default=ROOT / "build/signoff/sweeps.sim.power/spec/power/tt")
+    parser.add_argument("--timing-corner",
+                        help="corner in the footnote (default: the folder's name)")
+    parser.add_argument("--timing-run", help="run named in the footnote (default: the folder)")
     parser.add_argument("--only", nargs="+", choices=PLOTS, help="these plots alone")
     parser.add_argument("--out", default=ROOT / "doc/plots", help="folder for the PNGs")
+    parser.add_argument("--check", action="store_true",
+                        help="only check that the inputs exist, without matplotlib")
     return parser.parse_args(arguments)
 
 
 def main(arguments=None):
     options = parse(arguments)
+    names = options.only or list(PLOTS)
+
+    # INPUTS
+    missing = missing_inputs(options, names)
+    for line in missing:
+        print(f"plots.py: {line}", file=sys.stderr)
+    if missing:
+        print("plots.py: no PNG written", file=sys.stderr)
+        return 1
+    if options.check:
+        print(f"plots.py: the inputs of {len(names)} plots are there")
+        return 0
+
+    # DRAWING
+    # A plot that fails leaves every PNG as it was, so doc/plots/ never mixes two runs.
+    load_pyplot()
+    pictures, failed = {}, False
+    for name in names:
+        try:
+            pictures[name] = PLOTS[name](options)
+        except (InputError, WaveError, ValueError) as error:
+            print(f"plots.py: {name}.png cannot be drawn: {error}", file=sys.stderr)
+            failed = True
+    if failed:
+        print("plots.py: no PNG written", file=sys.stderr)
+        return 1
+
+    # WRITING
     output = Path(options.out)
     output.mkdir(parents=True, exist_ok=True)
-    failed = 0
-    for name in options.only or PLOTS:
+    for name, picture in pictures.items():
         path = output / f"{name}.png"
-        try:
-            PLOTS[name](options, path)
-        except (InputError, WaveError, ValueError) as error:
-            print(f"plots.py: {path.name} not written: {error}", file=sys.stderr)
-            failed += 1
-            continue
-        print(f"wrote {shown(path)}")
-    return 1 if failed else 0
+        print(f"wrote {shown(path)}" if write_changed(path, picture) else f"{shown(path)} unchanged")
+    return 0
 
 
 if __name__ == "__main__":

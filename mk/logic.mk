@@ -1,8 +1,10 @@
 # COMBINER LOGIC
 
-build/combiner.vvp: rtl/combiner.sv
+# ivlng drives the first top-level module of the image, so combiner_cosim must be named first.
+# combiner_progress only prints a clock count into the ngspice log, which make typical reads.
+build/combiner.vvp: rtl/combiner.sv benches/combiner_progress.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s combiner_cosim -o $@ $<
+	iverilog -g2012 -Wall -s combiner_cosim -s combiner_progress -o $@ $^
 
 .PHONY: cosim
 cosim: build/combiner.vvp

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,7 @@ DECODE_START = 64
 DECODE_LENGTH = 192
 SETTLED_START = 256
 INPUT_PARAMETER = "vin_fs"
+LIMITS = "signoff/modulator.limits.toml"
 
 
 def triangular_weights(length):
@@ -90,6 +92,50 @@ def bench_input(deck, name=INPUT_PARAMETER):
     return deck_parameter(deck, name)
 
 
+# LIMIT AND VERDICT
+
+def row_limit(path, row):
+    """The max of the [[spec]] row of that name in a limits file."""
+    try:
+        with open(path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except OSError as error:
+        raise WaveError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise WaveError(f"{path}: {error}") from None
+    rows = [spec for spec in limits.get("spec", []) if isinstance(spec, dict) and spec.get("name") == row]
+    if len(rows) != 1:
+        raise WaveError(f"{path}: {len(rows)} rows named {row}, expected one")
+    limit = rows[0].get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+        raise WaveError(f"{path}: row {row} has no numeric max")
+    return float(limit)
+
+
+def verdict(expected, results, limit, row, signoff_failed=False):
+    """The last line of make typical, and whether the run passed.
+
+    results is None where the decode failed, and limit is None where the row could not be read.
+    """
+    words = [f"DC input {expected:+g} FS:"]
+    if results is None:
+        words.append("no decode,")
+    else:
+        words.append(f"decoded {float(results['decoded_fs']):+.5f} FS, error {results['error_pct']} %FS,")
+    words.append(f"limit {limit:g} %FS ({row})," if limit is not None else f"no limit ({row}),")
+    passed = (results is not None and limit is not None and not signoff_failed
+              and float(results["error_pct"]) <= limit)
+    if passed:
+        words.append("PASS")
+    elif signoff_failed:
+        words.append("FAIL (signoff sim failed, see above)")
+    elif results is None or limit is None:
+        words.append("FAIL (see above)")
+    else:
+        words.append("FAIL")
+    return " ".join(words), passed
+
+
 # COMMAND LINE
 
 def finite_option(text):
@@ -117,6 +163,11 @@ def parse(arguments):
     dc.add_argument("--stages", action="store_true",
                     help="also fit the integrator steps and count the decisions "
                     "(needs x1p x1n x2p x2n v1 v2 pc p1e p2)")
+    dc.add_argument("--row", help="end with one line that holds the error to this row's max "
+                    "and exit 1 unless it passes")
+    dc.add_argument("--limits", default=LIMITS, help=f"limits file of --row (default {LIMITS})")
+    dc.add_argument("--signoff-failed", action="store_true",
+                    help="signoff sim failed on the same run, so the last line fails")
     wakeup = modes.add_parser("wakeup", help="wake-up decode, settled decode and common-mode settling")
     wakeup.add_argument("--settled-length", type=positive_count, default=DECODE_LENGTH,
                         help="clocks in the settled decode from clock 256")
@@ -136,7 +187,10 @@ def parse(arguments):
         source.add_argument("--deck", help=f"input from the deck's {INPUT_PARAMETER}, "
                             f"or from SIGNOFF_{INPUT_PARAMETER.upper()} where signoff sets it")
         mode.add_argument("--file", default=argparse.SUPPRESS, help=argparse.SUPPRESS)
-    return parser.parse_args(arguments)
+    options = parser.parse_args(arguments)
+    if getattr(options, "row", None) is not None and options.expect is None:
+        parser.error("--row needs the input as --expect")
+    return options
 
 
 def wave_path(file):
@@ -193,10 +247,21 @@ def main(arguments=None):
         results = figures(options)
     except WaveError as error:
         print(f"shelter.decode: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value}")
-    return 0
+        results = None
+    else:
+        for name, value in results.items():
+            print(f"{name} = {value}")
+    if getattr(options, "row", None) is None:
+        return 0 if results is not None else 1
+
+    try:
+        limit = row_limit(options.limits, options.row)
+    except WaveError as error:
+        print(f"shelter.decode: {error}", file=sys.stderr)
+        limit = None
+    line, passed = verdict(options.expect, results, limit, options.row, options.signoff_failed)
+    print(line)
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

@@ -131,33 +131,88 @@ make test         # the Python tests and signoff run on every configuration in s
 ```
 
 Both commands first build the combiner's Icarus image and a Python environment in
-build/venv with numpy and pytest, made from /usr/bin/python3 (`SYSTEM_PYTHON=` names
-another). `make typical` runs the modulator_dc testbench at the typical corner and prints
-the decoded output and its error. The bench's own decode takes its input from the
-bench's vin_fs, so `VIN=-0.5` is judged against -0.5. The target fails if the decode or
-any row of the bench misses. `make test` runs pytest and each sign-off on its own, and it
-fails if any of them fails.
+build/venv with numpy and pytest (and matplotlib for the tests), made from /usr/bin/python3 (`SYSTEM_PYTHON=` names
+another), and draw the first integrator into build/gds/integ1.gds.
+
+`make typical` runs the modulator_dc testbench at the typical corner, 256 clocks of the
+whole modulator on transistors. At its default input it took 1,227 s of CPU time (user
+plus system) and 20.5 minutes on an 8-core AMD EPYC (nproc 8) with other runs beside it,
+and CI machines have been three to four times slower. It prints the run folder
+and then the ngspice log as soon as the run starts, a line every 32 clocks while the
+transient runs, and, last, the input, the decode, the error against its limit and the
+verdict:
+
+```
+typical: modulator_dc at tt, input 0.25 FS, 256 clocks on transistors
+typical: signoff sim into build/typical/vin_fs_0.25
+modulator_dc: ngspice log in build/typical/vin_fs_0.25/spec/modulator_dc/tt_vin_fs_0.25/run.log
+modulator_dc: clock 32 of 256, 3 min
+...
+DC input +0.25 FS: decoded +0.24893 FS, error 0.1074 %FS, limit 1 %FS (dc_error_tt), PASS
+```
+
+The clock count comes from a monitor in the combiner's co-simulation image
+(benches/combiner_progress.sv), which prints it into the ngspice log. It only observes
+the clock, and the wave of a 256-clock run with it was byte for byte the wave without it.
+Each input has its own run folder (build/typical/vin_fs_0.25,
+build/typical/vin_fs_-0.5), so a second input keeps the first one's results. VIN is in FS units and must be a plain number from -1 to 1. The
+bench's own decode takes its input from the bench's vin_fs, so `VIN=-0.5` is judged
+against -0.5. The target fails if the decode misses the limit of dc_error_tt or if any
+row of the bench misses, and the last line then ends in FAIL.
+
+`make test` runs pytest and each sign-off on its own, and it fails if any of them fails.
 
 CI runs .ci/run. It installs make, patch and Python with its venv module from apt, checks
-the tools below, exports PDK_ROOT and FLOW_HOME, and then runs `make test`. It prints
+the tools below, exports PDK_ROOT, FLOW_HOME and PYTHON_EXE (each only where the machine
+has not set it), and then runs `make test`. It prints
 signoff/pending however the run ends.
 
-Other targets, outside CI:
+### Targets
 
-```
-make model-sndr   # model bench at tt, SNDR against input level and the histogram scaling
-make plots        # the datasheet's PNGs in doc/plots/ (installs matplotlib into build/venv)
-make logic        # the combiner's self-checking bench, its reset test and its OpenROAD flow
-make layout       # draw integ1, run signoff run signoff/integ1.toml, render doc/integ1_layout.png
-make corners      # short benches at the seven crossings, modulator_dc at ss_cold at 0 and -0.25 FS
-make mismatch     # fixed-seed mismatch sweeps of the offsets and coefficient ratios, 30 samples
-```
+The CPU time is user plus system time of one run on the 8-core AMD EPYC above. Where this
+table gives none, doc/cpu.rst gives the time of the runs that the target makes.
+
+| Target | Runs | CPU time | Last line |
+|---|---|---|---|
+| all | the combiner's Icarus image, build/venv, build/gds/integ1.gds | 9.5 s in a fresh clone, with the pip download | the last build step, or "Nothing to be done for 'all'" |
+| typical | modulator_dc at tt through signoff sim, then its decode | 1,227 s (20.5 min) at VIN=0.25 | the decode's verdict, PASS or FAIL |
+| test | pytest, then signoff run on every configuration in signoff/ | not measured | the verdict line of the last configuration, SIGNOFF PASS, OPEN or FAIL |
+| pytest | the Python tests | 22.4 s | pytest's count of passed tests |
+| signoff | signoff run on every configuration in signoff/ | not measured | as test |
+| model-sndr | the model bench at tt, then SNDR against level and the histogram scaling | not measured | the x2 histogram of the circuit's coefficients |
+| plots | the datasheet's PNGs in doc/plots/ from build/model_sndr and three run folders | not measured | "wrote doc/plots/wakeup.png", or "... unchanged" |
+| logic | the combiner's self-checking bench, its reset test and its OpenROAD flow | not measured | hold_slack_ns = ... |
+| layout | draws integ1, runs signoff run signoff/integ1.toml, renders doc/integ1_layout.png | not measured | "wrote doc/integ1_layout.png", or "... unchanged" |
+| corners | short benches at the seven crossings, modulator_dc at ss_cold at 0 and -0.25 FS | not measured | signoff sim's "Not a sign-off" line with the run folder |
+| mismatch | fixed-seed mismatch sweeps of the offsets and coefficient ratios, 30 samples | not measured | as corners |
 
 `make model-sndr` writes its records to build/model_sndr, where `make plots` reads them;
-the plots of the extracted settling and of wake-up read a run folder of integ1_step at
-ss_hot and of wakeup at tt (doc/plots.py names its inputs). `make corners` and
-`make mismatch` take JOBS (default 4) as the number of cores, and their results are
-recorded in doc/corners.rst and doc/mismatch.rst.
+the plots of the extracted settling, of wake-up and of the wake-up timing read a run
+folder of integ1_step at ss_hot, of wakeup at tt and of the power testbench at tt
+(doc/plots.py names its inputs). `make plots` checks that every
+input is there before it installs matplotlib, names the command that makes a missing one,
+and writes no PNG unless every plot could be drawn. A PNG whose bytes would not change is
+left untouched, and so is doc/integ1_layout.png. `make corners` and `make mismatch` take
+JOBS (default 4) as the number of cores, and their results are recorded in
+doc/corners.rst and doc/mismatch.rst.
+
+### Set-up
+
+Every target checks VIN and the variables below while make reads the Makefile, before
+its first step, and stops within a second with a line that names the variable.
+
+| Variable | Needed by | Must name | When it is missing or wrong |
+|---|---|---|---|
+| PDK_ROOT | typical, test, signoff, corners, mismatch, model-sndr, layout, logic | the folder that holds the sky130A kit (PDK_ROOT/sky130A/libs.tech) | "PDK_ROOT is not set", or "PDK_ROOT=... holds no sky130A kit" |
+| FLOW_HOME | test, signoff, logic | the OpenROAD flow scripts, with their Makefile | "FLOW_HOME is not set", or "FLOW_HOME=... holds no OpenROAD flow" |
+| PYTHON_EXE | every target but plots | a Python that imports klayout, by its full path | "PYTHON_EXE is not set", "... would run build/venv's Python" for a bare python3, or "... cannot import klayout" |
+| SYSTEM_PYTHON | every target (default /usr/bin/python3) | Python 3.12 or later with its venv module, which runs the checks and makes build/venv | "SYSTEM_PYTHON=... did not run the set-up checks", or, before build/venv exists, a line on its version or on ensurepip |
+| VIN | typical (default 0.25) | the input in FS units, a plain number from -1 to 1 | "VIN=abc is not a number", "VIN=2 is outside the input range", each with the range |
+
+Note that the recipes put build/venv/bin first on PATH, because the benches' post steps
+call python3, so PYTHON_EXE must be a full path rather than a bare python3.
+
+### Tools
 
 The project needs these tools on the machine:
 
@@ -169,19 +224,20 @@ The project needs these tools on the machine:
 - The sky130A PDK under `$PDK_ROOT`, and OpenROAD and Yosys with the flow scripts in
   `$FLOW_HOME`.
 - KLayout, Magic and Netgen for the drawn first integrator.
-- Python 3 with its venv module. numpy and pytest are installed into build/venv, and
-  matplotlib as well for `make plots` alone.
+- Python 3 with its venv module. numpy, pytest and matplotlib are installed into
+  build/venv (matplotlib for the plot tests and `make plots`).
+- A Python with KLayout's klayout module, named by PYTHON_EXE, for the layout scripts.
 
 ## Files
 
 | Path | Content |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: ota1, ota2 (each with its reset sequencer), bias, bootstrap, clkgen, comparator, nand2, nor2 (leaf cells), integ1, integ2, modulator |
-| benches/ | ngspice testbenches; ota1_ac.sp and ota2_ac.sp are written by ota_ac_gen.py |
+| benches/ | ngspice testbenches; ota1_ac.sp and ota2_ac.sp are written by ota_ac_gen.py, and combiner_progress.sv is the clock-count monitor of the co-simulation image |
 | model/ | the real-number SystemVerilog model of both stages and the combiner |
 | rtl/ | the combiner and its self-checking testbench |
 | flow/ | the combiner's OpenROAD configuration, constraints and flow script |
-| shelter/ | decode, SNDR, settling, stage-fit and slack routines used by the benches, and the model and agreement benches (model.py) |
+| shelter/ | decode, SNDR, settling, stage-fit, slack, load, overload and layout-symmetry routines used by the benches, the model and agreement benches (model.py), and the set-up checks and progress lines of make (checks.py, progress.py) |
 | tests/ | pytest tests of shelter/, and tests/faults/ with the planted faults |
 | layout/ | the klayout.db script that draws the first integrator, and its picture script |
 | signoff/ | the configurations (modulator, integ1, and integ2, whose layout is later work), the locked limits, the pending list and the three recorded attempts of bootstrap_stress (records/) |
