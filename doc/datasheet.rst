@@ -293,7 +293,7 @@ total. The other currents each buy a figure:
 
 - OTA1's 140 µA sets the settling of integ1 (75.4 ns at ss_hot against 100 ns) and the
   white noise of OTA1, which leads the in-band noise. It can be traded against those
-  margins (SNDR 81.1 dB against 72 dB at tt), not removed.
+  margins (SNDR 81.0 dB against 72 dB at tt), not removed.
 - OTA2's 40 µA sets the settling of the second stage, which the fitted stage-2 ratios
   and the e1 cancellation rows hold within 1%. Its noise is shaped to first order, so
   the rows and not the noise bound a cut.
@@ -421,13 +421,18 @@ Layout
 Only the first integrator is drawn: integ1 with OTA1, its CMFB, the bootstrapped and
 reference switches, the DAC gates and the Cs1 and Ci1 array of 8.4 µm cap_mim_m3_1 units. The
 other blocks remain schematics with estimated wire loads. The First integrator layout note
-describes the floorplan and the matching. In the CI run above, signoff/integ1.toml gave:
+describes the floorplan, the matching and the known asymmetries. In the clean-clone CI
+run of commit 745886f, signoff/integ1.toml gave:
 
 - DRC with no violation in the kit's KLayout deck and Magic's rules. Density and antenna
   rules were not run.
-- LVS with 194 devices and 23 ports matched.
-- An area of 71,883 µm² (integ1.area_um2) and 2,738 fF of extracted wiring capacitance.
+- LVS matched.
+- An area of 89,671 µm² (integ1.area_um2) and 3,101 fF of extracted wiring capacitance.
 - The planted fault (a Cs1 unit on the wrong top-plate track) caught by LVS.
+
+The top-plate and phase tracks are not yet mirrored about the differential path. On the
+charge-ratio testbench at tt this costs about 1 mV of input-referred offset, most of the
+dc_error at tt, and the compact redraw is to mend it.
 
 .. image:: integ1_layout.png
 
@@ -458,34 +463,134 @@ so the bench divides both out and the model applies them again. Linear settling 
 less than 1e-10 of each transfer at every corner. Slewing is not modelled; the extracted
 first integrator settles to 0.05% in 75.4 ns at ss_hot (row integ1_settle), well inside p2.
 
+The model draws its noise from three seeded generators (stage-1 white noise, stage-2 kT/C
+and OTA1 flicker noise). One record gives one draw of that noise, and SNDR moves by up to
+1.6 dB from one seed to the next. The bench therefore runs the -6 dBFS record with the
+eight seeds 1 to 8, the same at every corner and sample, and row sndr reads their mean.
+The bench also prints the sample standard deviation over the eight records (sndr_sd_db)
+and the lowest and highest record (sndr_lowest_db, sndr_highest_db).
+
 ==========================================  ============  =======  =======  =======  =======
 Figure                                      Limit         tt       ss_hot   ss_cold  ff_hot
 ==========================================  ============  =======  =======  =======  =======
-SNDR at -6 dBFS in 10 kHz (dB)              at least 72   81.12    81.06    81.76    79.82
+SNDR at -6 dBFS, mean of 8 seeds (dB)       at least 72   81.01    80.40    81.69    79.95
+Standard deviation over the seeds (dB)                    0.35     0.43     0.51     0.38
+Lowest seed (dB)                                          80.54    79.76    80.78    79.42
+Highest seed (dB)                                         81.67    80.93    82.38    80.51
 In-band input-referred noise (uV rms)                     24.2     26.6     20.0     29.8
 Noise-limited dynamic range (dB)                          89.3     88.5     91.0     87.5
-Largest x1, normalised to the reference                   0.375    0.375    0.375    0.375
-Largest x2, normalised to the reference                   0.373    0.373    0.373    0.373
+Largest x1 over the seeds, of reference                   0.375    0.375    0.375    0.375
+Largest x2 over the seeds, of reference                   0.374    0.374    0.374    0.374
 ==========================================  ============  =======  =======  =======  =======
 
-The figures come from the model bench (row sndr) in the clean-clone CI run of commit
-2b702ef. Over the 20 mismatch samples of row sndr_mismatch at tt in the same run, SNDR lies
-between 80.51 dB and 81.69 dB against the stretch limit of 70 dB. The samples' comparator
-offsets reach 25 mV, OTA2's offset 17 mV and OTA1's 5 mV, and SNDR stays within 0.6 dB of
-its value without mismatch. A change in the fourth digit of the input amplitude moves the
-ideal model by about 0.5 dB (see Coefficient scaling), so differences of that size between
-corners or samples carry no meaning.
+The figures come from ``signoff sim`` of the model bench at each corner without mismatch,
+in separate runs of this step, with
+the block parameters measured on integ1 extracted and the rest schematic. The mean is the
+mean of the eight figures in dB. With a single record from the generators' old fixed seeds,
+the same blocks gave 81.49, 80.46, 81.64 and 79.34 dB (the bench of the previous step), so a
+single record could sit 0.6 dB from the mean either way.
+
+Over the 20 mismatch samples of row sndr_mismatch at tt (a separate run of this step), the
+mean of the eight seeds lies between 80.59 dB and 81.06 dB against the stretch limit of
+70 dB. The samples' comparator offsets reach 25 mV, OTA2's offset 12 mV and OTA1's 4.3 mV,
+and the mean stays within 0.42 dB of its value without mismatch.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The model adds at stage 1's input, each clock, the
 differential kT/C of Cs1 over both phases (4kT/Cs1) and OTA1's white input noise from
 .noise, sampled with a noise bandwidth of pi/2 times the loop crossover. OTA1's flicker
 noise K/f is fitted to its input-referred density at 1 kHz and 1 MHz and enters as six
-first-order sections a decade apart. Stage 2 takes the kT/C of Cs2 at its x1 sampling. The
-in-band input-referred noise in the table is this estimate, with K/f integrated from the
-record's third bin (117 Hz) to 10 kHz, and the dynamic range compares it with a full-scale
-sine. ff_hot has the most noise, with the smallest Cs1 (0.509 pF a side) and the highest
-temperature.
+first-order sections a decade apart, each started from its settled variance. Stage 2 takes
+the kT/C of Cs2 at its x1 sampling. In band, the white terms keep 1/128 of their power, K/f
+is integrated from the record's third bin (117 Hz) to 10 kHz, and the stage-2 term reaches
+y through the combiner's factor of 2, a2/b2 = 2 and first-order shaping, which leaves
+(pi^2/3)/128^3 of its power in band. The dynamic range compares the total with a
+full-scale sine.
+
+Noise budget
+~~~~~~~~~~~~
+
+The model bench prints each term of the in-band input-referred noise (noise_ktc1_uv,
+noise_ota1_white_uv, noise_ota1_flicker_uv, noise_stage2_uv) and their total (noise_uv).
+The runs are those of the table above.
+
+======================================  =============  =============  =============  =============
+Term (uV rms, share of the power)       tt             ss_hot         ss_cold        ff_hot
+======================================  =============  =============  =============  =============
+OTA1 white noise                        16.96 (49%)    18.98 (51%)    13.90 (48%)    21.24 (51%)
+kT/C of Cs1                             14.88 (38%)    16.05 (36%)    12.28 (38%)    18.37 (38%)
+OTA1 flicker noise                      8.70 (13%)     9.39 (12%)     7.46 (14%)     9.95 (11%)
+Stage 2 (kT/C of Cs2), input-referred   1.44 (0.4%)    1.52 (0.3%)    1.17 (0.3%)    1.80 (0.4%)
+Total                                   24.23          26.62          20.03          29.84
+======================================  =============  =============  =============  =============
+
+======================================  ========  ========  ========  ========
+Block figure                            tt        ss_hot    ss_cold   ff_hot
+======================================  ========  ========  ========  ========
+OTA1 white input noise (nV/rtHz)        21.94     27.50     16.83     29.32
+OTA1 loop crossover in p2 (MHz)         48.73     38.83     55.55     42.75
+Cs1, one side (pF)                      0.585     0.667     0.667     0.509
+Temperature (C)                         27        125       -40       125
+======================================  ========  ========  ========  ========
+
+OTA1's white noise is the largest term at every corner, with about half of the in-band
+power, and kT/C of Cs1 comes second with 36% to 38%. Flicker noise gives 11% to 14%, and
+stage 2 less than 0.5%, so its OTA and capacitors need no change for noise. ff_hot has the
+most noise because both large terms grow there. OTA1's white density rises from
+21.9 nV/rtHz at tt to 29.3 nV/rtHz, which the lower loop crossover offsets only in part,
+and kT/C grows with the smallest Cs1 (0.509 pF) and 125 C. Each of the two terms grows by
+about 25% in rms from tt.
+
+The next gain in SNDR therefore lies in OTA1's white noise. Its term is the white density
+squared times pi/2 times the loop crossover, so halving the term in rms needs a quarter of
+that product. ``python3 -m shelter.model budget`` reruns the model on a corner's
+parameters.txt with the eight seeds, as measured, with OTA1's white term halved in rms
+(its power quartered) and without any noise:
+
+==========================================  =======  =======  =======  =======
+SNDR at -6 dBFS, mean of 8 seeds (dB)       tt       ss_hot   ss_cold  ff_hot
+==========================================  =======  =======  =======  =======
+As measured                                 81.01    80.40    81.69    79.95
+OTA1 white term halved                      82.08    81.42    82.37    80.94
+Gain                                        1.07     1.02     0.68     0.99
+Without noise                               83.83    85.66    85.29    84.81
+==========================================  =======  =======  =======  =======
+
+Halving the largest term buys about 1 dB at every corner (0.7 dB at ss_cold), and removing
+every noise source buys 2.8 dB to 5.3 dB. The figures come from ``python3 -m shelter.model budget`` on the parameters.txt of the
+model bench runs above. Note that the row without noise is a single deterministic record, so it carries
+the pattern scatter of the noise-free loop described below. The budget added to its
+quantization power predicts the seeded means to within 0.7 dB.
+
+Sensitivity to the amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single-bit loop without noise falls into idle patterns that change with the input, so its
+SNDR moves with the fourth digit of the amplitude. ``python3 -m shelter.model amplitudes``
+runs a 65,536-clock sine record at each amplitude of a sweep. The noise-free loop has the
+circuit's coefficients and no other non-ideality, and each point of the tt sweep is the mean
+of the eight seeds. All figures are in dB:
+
+==============================  =======  ======  =================  ============
+Loop, 0.49 FS to 0.51 FS        Mean     SD      Range              Largest step
+==============================  =======  ======  =================  ============
+No noise, 1e-4 FS steps         84.89    0.65    83.36 to 86.89     2.30
+tt, 8 seeds, 1e-3 FS steps      80.85    0.16    80.44 to 81.12     0.44
+==============================  =======  ======  =================  ============
+
+The largest step is the largest change between neighbouring amplitudes. The noise-free
+loop moves by up to 2.3 dB between amplitudes 1e-4 FS apart (0.5075 FS to 0.5076 FS), and
+by 84.43 dB to 85.84 dB between 0.4999 FS and 0.502 FS. With the noise of the tt corner and
+the mean of eight seeds, the figure stays within 80.44 dB to 81.12 dB over the same range,
+a spread close to the 0.12 dB that eight seeds with a 0.35 dB standard deviation leave in
+their mean. Differences between corners or samples of a few tenths of a dB therefore carry
+no meaning, and single noise-free records over 0.49 FS to 0.51 FS span 3.5 dB. The runs are
+``python3 -m shelter.model amplitudes`` without noise and on the tt parameters.
+
+The same sweep of the rounded set of Coefficient scaling (a2 = 1, d2 = 1/4, factor 1), also
+without noise, gives a mean of 88.31 dB with a standard deviation of 0.61 dB, from 86.70 dB to
+90.04 dB, and steps of up to 2.46 dB. The circuit's set therefore costs 3.4 dB against the
+rounded one on the mean over amplitude, where the single records at -6 dBFS gave 3.8 dB.
 
 .. image:: plots/spectrum_model.png
 
@@ -493,7 +598,7 @@ temperature.
 
 Both plots come from ``make model-sndr`` at tt, which runs the model bench and then the
 model on its parameters at levels from -90 dBFS to 0 dBFS in 5 dB steps. SNDR reads 81.1 dB
-at -6 dBFS and 86.4 dB at 0 dBFS, and crosses 0 dB near -88 dBFS.
+at -6 dBFS (one seed) and 86.4 dB at 0 dBFS, and crosses 0 dB near -88 dBFS.
 
 Coefficient scaling
 ~~~~~~~~~~~~~~~~~~~
@@ -519,10 +624,10 @@ range, where OTA2 would need its whole output swing at 1.62 V. With a2 = 1/2 the
 x2 is 0.374, and the combiner's digital factor becomes b2/(a2 b1) = 2, which doubles the
 weight of the shaped stage-2 error in y. With no other non-ideality ``make model-sndr``
 reads 85.3 dB at -6 dBFS for the circuit's set against 89.1 dB for the rounded one, so the
-margin costs about 4 dB, less than the 6 dB that the doubled weight alone would give. Note
-that these ideal figures move by about 0.5 dB with the fourth digit of the amplitude (85.0 dB
-to 85.5 dB for the circuit's set from 0.4999 FS to 0.502 FS), as a single-bit loop's
-pattern noise does. The price in area is a spread of 8 instead of 4.
+margin costs about 4 dB, less than the 6 dB that the doubled weight alone would give. Note that these ideal figures move with the fourth digit of the amplitude, as a single-bit
+loop's pattern noise does. Over 0.49 FS to 0.51 FS in 1e-4 FS steps the circuit's set reads
+84.89 dB on average with a standard deviation of 0.65 dB, and the rounded set 88.31 dB with
+0.61 dB, so the margin costs 3.4 dB, and neighbouring amplitudes differ by up to 2.5 dB. The price in area is a spread of 8 instead of 4.
 
 .. image:: plots/histograms.png
 
@@ -533,21 +638,50 @@ The agreement bench runs the whole modulator on transistors at -0.382 FS for 256
 the model for 256 clocks on the block parameters that the same run measured at that corner.
 Both outputs go through the same triangular decode of 192 clocks from clock 64. At this
 input y does not repeat within the decode, so a gain or offset error between model and
-circuit moves the two decodes apart (at +0.25 FS both fall into the same 32-clock pattern and
-agree exactly whatever their errors).
+circuit moves the two decodes apart.
 
-==========================================  ============  ========  ========
-Figure                                      Limit         tt        ss_cold
-==========================================  ============  ========  ========
-Transistor decode (FS)                                    -0.38209  -0.38166
-Model decode (FS)                                         -0.38230  -0.38144
-Difference (%FS, row model_agreement)       at most 0.5   0.02148   0.02148
-==========================================  ============  ========  ========
+The decode is blind to much of the model, though. Rerun on the tt parameters of the
+agreement bench with one change at a time, the model's decode stays within the 0.5 %FS of
+row model_agreement for an input offset from -0.57% to +0.44% FS, an input gain error from
+-1.15% to +1.49%, OTA1 gain down to 26 dB, a comparator offset anywhere within ±0.5 FS, a
+stage-2 x1 gain error anywhere within ±50%, or 780 times the stage-1 white noise. The bench
+therefore also checks the model clock by clock. From clock 64 on, x1 and x2 of each clock
+(read at the end of p2) are predicted from the clock before (x1, x2, v1, v2 and the input)
+by the model's equations with the corner's parameters, without noise, and the bench prints
+the rms and largest error of each prediction in mV (1 V differential is full scale). The
+same figures for the model's own record show the size of its noise.
 
-These figures come from agreement runs of this step at tt and ss_cold, before the two-step
-reset of the OTAs was added (integ1 extracted, rest schematic). The clean-clone CI run of
-commit 745886f had not finished its agreement runs when this note was written, so the
-ss_hot and ff_hot figures are not given here.
+==============================================  ============  ========
+Figure                                          Limit         tt
+==============================================  ============  ========
+Transistor decode (FS)                                        -0.38295
+Model decode (FS)                                             -0.38252
+Difference (%FS, row model_agreement)           at most 0.5   0.04296
+x1 one-step error, transistors, rms (mV)                      0.583
+x1 one-step error, transistors, largest (mV)                  0.804
+x2 one-step error, transistors, rms (mV)                      1.076
+x2 one-step error, transistors, largest (mV)                  1.433
+x1 one-step error, model, rms (mV)                            0.068
+x1 one-step error, model, largest (mV)                        0.190
+x2 one-step error, model, rms (mV)                            0.140
+x2 one-step error, model, largest (mV)                        0.400
+==============================================  ============  ========
+
+These figures come from the agreement bench at tt (a separate run of this step, integ1
+extracted, rest schematic). The transistor errors are about ten times the model's noise,
+and a least-squares fit of them shows what the model leaves out:
+
+- The error of x1[n+1] is 0.076 mV + 0.228 mV v1[n] + 0.633 mV v1[n-1], to 3 uV rms. The
+  first integrator thus carries 0.25% of each DAC step (0.63 mV of 250 mV) into the clock
+  after, which the model, with its single feedback coefficient b1, does not have.
+- The x2 error is mostly a constant -1.03 mV a clock, and a fit on x1, v1, v2 and the v1
+  of the clock before leaves 15 uV rms. The constant is an offset of about 2 mV at stage
+  2's x1 sampling, where the OTA2 offset deck reads none without mismatch. The combiner
+  takes the difference of v2, so a stage-2 offset does not reach y.
+
+A stage-1 coefficient error of 1% would give an x1 error of 2.5 mV rms, and a reversed
+v1 in either stage an error of hundreds of mV, so the one-step figures see what the decode
+cannot.
 
 Later work
 ----------

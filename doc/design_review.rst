@@ -301,6 +301,29 @@ T12 to T15 were taken first, and T1 to T7 and T9 to T11 in the step after.
        ss_hot, ss_cold and ff_hot, open at ss_cold. ``signoff run --release`` on a
        scratch configuration shows the first row open and out of reach.
 
+   * - T1
+     - Row sndr rested on one 65,536-clock record with one set of noise seeds (81.49 dB at
+       tt against an eight-seed mean of 81.01 dB), and the datasheet gave the ideal loop's
+       scatter against the amplitude as about 0.5 dB.
+     - figure unreliable
+     - The model takes a seed (+seed), and the model bench prints the mean of seeds 1 to 8
+       as sndr_db, with sndr_sd_db, sndr_lowest_db and sndr_highest_db. A stretch row
+       prints the lowest seed. ``python3 -m shelter.model amplitudes`` measures the
+       amplitude scatter (2.3 dB between neighbours 1e-4 FS apart, standard deviation
+       0.65 dB), and the datasheet gives it.
+     - Model bench at the four corners and 20 mismatch samples, row sndr_lowest_seed.
+       tests/test_model.py and tests/test_noise.py: a seed reaches every noise input, and
+       the mean and spread on known values in both orders.
+   * - T2
+     - The noise budget folded kT/C and OTA1's white noise into one term and blamed the
+       small Cs1 at ff_hot, where OTA1's white noise is the largest in-band term at every
+       corner.
+     - wrong design direction
+     - The model bench prints noise_ktc1_uv, noise_ota1_white_uv, noise_ota1_flicker_uv
+       and noise_stage2_uv with their total, and ``python3 -m shelter.model budget``
+       reruns a corner with the largest term halved in rms (+0.7 dB to +1.1 dB) and
+       without noise. The datasheet gives the budget by corner.
+     - tests/test_noise.py: each term against a hand-computed value, and the halving.
    * - T3
      - make typical printed nothing for the 35 minutes of its transient, the README gave
        no duration, and the last line was a bare figure.
@@ -357,6 +380,21 @@ T12 to T15 were taken first, and T1 to T7 and T9 to T11 in the step after.
        and tests/test_overload.py. vrefp 1.8 µA to 2.3 µA, input 0.63 pF to 0.80 pF
        sampled, recovery within 13 to 17 clocks of a return to +0.5 FS, with y held at
        +1 through the overload.
+   * - T9
+     - The agreement decode stays within its 0.5 %FS for large model errors (with the tt
+       parameters, a stage-2 x1 gain error of ±50%, OTA1 gain down to 26 dB, a comparator
+       offset anywhere within ±0.5 FS), so row model_agreement cannot see stage 2, noise
+       or nonlinearity.
+     - blind check
+     - The agreement bench predicts x1 and x2 of each clock from the clock before by the
+       model's equations with the corner's parameters and prints the rms and largest error
+       for the transistor record and for the model's own record. Stretch rows
+       agreement_x1_step and agreement_x2_step print the transistor figures.
+     - Agreement at tt in a separate run: 0.58 mV rms for x1 and 1.08 mV for x2 against
+       0.07 mV and 0.14 mV on the model's record. A fit of the x1 error shows 0.25% of
+       each DAC step carried into the next clock, which the model lacks. tests/test_model.py:
+       a model record predicts with no error, a 1% coefficient error and a swapped v1 sign
+       are caught.
    * - T10
      - Every interdigitated row of the drawn integ1 ends on the same device at both ends,
        and the top-plate tracks are not mirrored (vgp to x1p 4.95 fF against vgn to x1n

@@ -287,6 +287,23 @@ schematic.
   figures without mismatch did not move. ota1_ac and ota2_ac keep the old hold, because
   they run without mismatch.
 
+- **SNDR from one noise draw.** Row sndr read one 65,536-clock record with fixed seeds.
+  Eight seeds scatter with a standard deviation of 0.35 dB to 0.51 dB, and the single
+  record sat 0.48 dB above the mean at tt and 0.61 dB below it at ff_hot. Fix: the model
+  takes a seed, and the bench prints the mean of seeds 1 to 8 with its spread.
+- **Flicker noise building up during the record.** The six flicker sections started at
+  zero, and the 10 Hz section has a time constant of about 40,700 clocks, so its
+  low-frequency power was still growing through the record. Fix: each section starts from
+  a draw of its settled variance.
+- **Noise budget with one white term.** The model folded kT/C and OTA1's white noise into
+  one term, and the datasheet put ff_hot's noise down to Cs1 and temperature. OTA1's white
+  noise is the largest term at every corner. Fix: separate terms for kT/C (noise1) and
+  OTA1's white noise (amplifier1), each printed by the bench.
+- **Amplitude scatter understated.** The datasheet gave about 0.5 dB for the ideal loop
+  against the fourth digit of the amplitude. Over 0.49 FS to 0.51 FS in 1e-4 FS steps,
+  neighbouring amplitudes differ by up to 2.3 dB (standard deviation 0.65 dB). Fix: the
+  figure is corrected, and ``python3 -m shelter.model amplitudes`` measures it.
+
 Testbenches
 -----------
 

@@ -13,7 +13,7 @@ from .clock import read_codes
 from .decode import decode
 from .ratios import ratios, sequence_samples
 from .spectrum import BAND, DC_BINS, RATE, sndr_db
-from .stages import decision_figures, fit_stage1, fit_stage2
+from .stages import FIT_START, decision_counts, fit_stage1, fit_stage2, stage_samples
 from .wave import WaveError, read_wave
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,6 +27,8 @@ SINE_CYCLES = 67            # 2.62 kHz, so the second and third harmonics fall i
 SINE_DBFS = -6.0
 AGREEMENT_INPUT_FS = -0.382   # y does not repeat within the decode, unlike at +0.25 FS
 AGREEMENT_CLOCKS = 256
+SEEDS = range(1, 9)         # noise seeds of every SNDR figure
+COMBINER_FACTOR = 2.0       # the model's digital weight of the stage-2 difference
 
 # BLOCK DECKS
 # Each deck is run as a plain deck bench would be: the corner's header, the cells, then the body.
@@ -209,12 +211,39 @@ def ota_noise_v2(white_nv, loop_mhz):
     return (white_nv * 1e-9) ** 2 * math.pi / 2 * loop_mhz * 1e6
 
 
-def in_band_noise(parameters, clocks=RECORD_CLOCKS):
-    """Input-referred noise power in band, full scale squared: the white part's share of
-    fs/2, and K/f from the record's lowest measured bin to the band edge."""
+def noise_budget(parameters, clocks=RECORD_CLOCKS):
+    """Input-referred noise power in band of each source, full scale squared.
+
+    White noise at stage 1's input keeps its share 2B/fs of the band. K/f is taken from
+    the record's lowest measured bin to the band edge. Noise at stage 2's x1 sampling
+    reaches y as factor (a2/b2) (1 - z^-1) n2, which leaves (pi^2/3) (2B/fs)^3 of it in band.
+    """
+    share = 2 * BAND / RATE
     lowest = DC_BINS * RATE / clocks
-    return (parameters["noise1"] ** 2 * 2 * BAND / RATE
-            + parameters["flicker1"] * math.log(BAND / lowest))
+    stage2_gain = COMBINER_FACTOR * parameters["a2"] / parameters["b2"]
+    return {
+        "ktc1": parameters["noise1"] ** 2 * share,
+        "ota1_white": parameters["amplifier1"] ** 2 * share,
+        "ota1_flicker": parameters["flicker1"] * math.log(BAND / lowest),
+        "stage2": (stage2_gain * parameters["noise2"]) ** 2 * math.pi ** 2 / 3 * share ** 3,
+    }
+
+
+def in_band_noise(parameters, clocks=RECORD_CLOCKS):
+    return sum(noise_budget(parameters, clocks).values())
+
+
+def noise_figures(parameters):
+    """The budget in uV rms, its total and the noise-limited dynamic range."""
+    budget = noise_budget(parameters)
+    total = sum(budget.values())
+    if not total > 0:
+        raise BenchError("the model has no noise source, so there is no noise figure")
+    figures = {f"noise_{name}_uv": math.sqrt(power) * FULL_SCALE_V * 1e6
+               for name, power in budget.items()}
+    figures["noise_uv"] = math.sqrt(total) * FULL_SCALE_V * 1e6
+    figures["noise_dr_db"] = 10 * math.log10(0.5 / total)
+    return figures
 
 
 def model_parameters(measured, celsius):
@@ -232,8 +261,7 @@ def model_parameters(measured, celsius):
     stage2 = measured["fit_a2"] + measured["fit_d2"] + measured["fit_b2"]
     loss1 = closed_loop_transfer(gain1, stage1) * (1 - settling1)
     loss2 = closed_loop_transfer(gain2, stage2) * (1 - settling2)
-    white1 = (sampled_noise_v2(measured["cs1_pf"], kelvin)
-              + ota_noise_v2(measured["ota1_white_nv"], measured["ota1_loop_mhz"]))
+    amplifier1 = ota_noise_v2(measured["ota1_white_nv"], measured["ota1_loop_mhz"])
     return {
         "a1": stage1 / loss1,
         "b1": stage1 / loss1,
@@ -241,7 +269,8 @@ def model_parameters(measured, celsius):
         "settling1": settling1,
         "offset1": measured["ota1_offset_mv"] * 1e-3 / FULL_SCALE_V,
         "threshold1": measured["comparator1_offset_mv"] * 1e-3 / FULL_SCALE_V,
-        "noise1": math.sqrt(white1) / FULL_SCALE_V,
+        "noise1": math.sqrt(sampled_noise_v2(measured["cs1_pf"], kelvin)) / FULL_SCALE_V,
+        "amplifier1": math.sqrt(amplifier1) / FULL_SCALE_V,
         "flicker1": measured["ota1_flicker_k"] / FULL_SCALE_V ** 2,
         "a2": measured["fit_a2"] / loss2,
         "d2": measured["fit_d2"] / loss2,
@@ -309,6 +338,50 @@ def sine_run(amplitude_dbfs=SINE_DBFS, clocks=RECORD_CLOCKS, cycles=SINE_CYCLES)
             "level": 0.0}
 
 
+# SEEDS
+
+def statistics(values):
+    """Mean, sample standard deviation, lowest and highest of one figure over several runs."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2:
+        raise BenchError(f"{values.size} values, a spread needs two or more")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a value of the spread is not finite")
+    return {"mean": values.mean(), "sd": values.std(ddof=1), "lowest": values.min(),
+            "highest": values.max()}
+
+
+def spread_line(values):
+    spread = statistics(values)
+    return (f"sndr {spread['mean']:.2f} dB, sd {spread['sd']:.2f} dB, "
+            f"{spread['lowest']:.2f} dB to {spread['highest']:.2f} dB over {len(values)} seeds")
+
+
+def seed_line(seeds, values):
+    return "SNDR by seed: " + ", ".join(f"{seed} {value:.2f} dB"
+                                        for seed, value in zip(seeds, values))
+
+
+def seeded_sndr(program, record, parameters, seeds=SEEDS):
+    """SNDR of one record per noise seed, and the largest |x1| and |x2| over all of them.
+
+    The first seed's record is kept at record. The others share one scratch file, because
+    eight records of 65,536 clocks would fill 28 MB in every run folder.
+    """
+    record = Path(record)
+    scratch = record.with_name(f"seed_{record.name}")
+    values, peak1, peak2 = [], 0.0, 0.0
+    for index, seed in enumerate(seeds):
+        run = run_model(program, record if index == 0 else scratch, {**parameters, "seed": seed})
+        values.append(sndr_db(run["y"]))
+        peak1 = max(peak1, np.abs(run["x1"]).max())
+        peak2 = max(peak2, np.abs(run["x2"]).max())
+    scratch.unlink(missing_ok=True)
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} seeds, the SNDR figure needs two or more")
+    return values, (peak1, peak2)
+
+
 # BENCHES
 
 def environment():
@@ -368,19 +441,22 @@ def corner_parameters():
     return folder, header, netlist, measured, parameters
 
 
-def sndr_figures(measured, parameters, record):
-    noise = in_band_noise(parameters)
-    summary = {"x1_peak": np.abs(record["x1"]).max(), "x2_peak": np.abs(record["x2"]).max(),
-               "noise_uv": math.sqrt(noise) * FULL_SCALE_V * 1e6,
-               "noise_dr_db": 10 * math.log10(0.5 / noise), "sndr_db": sndr_db(record["y"])}
+def sndr_figures(measured, parameters, values, peaks):
+    """Block figures, model parameters, the noise budget and SNDR as the mean over seeds."""
+    spread = statistics(values)
+    summary = {"x1_peak": peaks[0], "x2_peak": peaks[1], **noise_figures(parameters),
+               "sndr_db": spread["mean"], "sndr_sd_db": spread["sd"],
+               "sndr_lowest_db": spread["lowest"], "sndr_highest_db": spread["highest"]}
     return merged(measured, parameters, summary)
 
 
 def sndr_bench():
     folder, _, _, measured, parameters = corner_parameters()
     program = compile_model(folder)
-    record = run_model(program, Path(folder) / "record.txt", {**parameters, **sine_run()})
-    print_figures(sndr_figures(measured, parameters, record))
+    values, peaks = seeded_sndr(program, Path(folder) / "record.txt",
+                                {**parameters, **sine_run()})
+    print_figures(sndr_figures(measured, parameters, values, peaks))
+    print(seed_line(SEEDS, values))
 
 
 def dc_run(level=AGREEMENT_INPUT_FS, clocks=AGREEMENT_CLOCKS):
@@ -394,6 +470,61 @@ def agreement_figures(circuit_codes, model_codes):
     return {"circuit_fs": circuit, "model_fs": model, "diff_pct": 100 * abs(model - circuit)}
 
 
+# ONE-STEP PREDICTION
+
+def model_pole(gain, switched):
+    return 1.0 if gain == 0 else (1 + 1 / gain) / (1 + (1 + switched) / gain)
+
+
+def model_transfer(gain, switched, settling):
+    return (1.0 if gain == 0 else closed_loop_transfer(gain, switched)) * (1 - settling)
+
+
+def step_errors(u, x1, x2, v1, v2, parameters):
+    """x1 and x2 of each clock less the model's prediction from the clock before, in FS.
+
+    The prediction uses the equations of model/modulator.sv without its noise: pole and
+    transfer of each stage, the coefficients and both OTA offsets.
+    """
+    columns = [np.asarray(values, dtype=float) for values in (u, x1, x2, v1, v2)]
+    if len({len(values) for values in columns}) != 1 or len(columns[0]) < 2:
+        raise BenchError("the one-step prediction needs columns of one length, two clocks or more")
+    if not all(np.all(np.isfinite(values)) for values in columns):
+        raise BenchError("a value of the one-step prediction is not finite")
+    u, x1, x2, v1, v2 = columns
+    p = parameters
+    switched2 = p["a2"] + p["d2"] + p["b2"]
+    x1_next = (model_pole(p["gain1"], p["a1"]) * x1[:-1]
+               + model_transfer(p["gain1"], p["a1"], p["settling1"])
+               * (p["a1"] * (u[:-1] + p["offset1"]) - p["b1"] * v1[:-1]))
+    x2_next = (model_pole(p["gain2"], switched2) * x2[:-1]
+               + model_transfer(p["gain2"], switched2, p["settling2"])
+               * (p["a2"] * x1[:-1] - p["d2"] * v1[:-1] - p["b2"] * v2[:-1]
+                  + (p["a2"] + p["d2"]) * p["offset2"]))
+    return x1[1:] - x1_next, x2[1:] - x2_next
+
+
+def step_figures(source, errors):
+    """rms and largest one-step error of x1 and x2 in mV, named after the record's source."""
+    figures = {}
+    for state, error in zip(("x1", "x2"), errors):
+        millivolts = np.asarray(error) * FULL_SCALE_V * 1e3
+        figures[f"{source}_{state}_error_rms_mv"] = math.sqrt(np.mean(millivolts ** 2))
+        figures[f"{source}_{state}_error_max_mv"] = np.abs(millivolts).max()
+    return figures
+
+
+def circuit_step_figures(samples, level, parameters):
+    x1, x2, v1, v2, _, _ = samples
+    return step_figures("circuit", step_errors(np.full(len(x1), level), x1, x2, v1, v2,
+                                               parameters))
+
+
+def model_step_figures(record, parameters, first=FIT_START):
+    columns = [record[name][first:] for name in ("u", "x1", "x2", "v1", "v2")]
+    return step_figures("model", step_errors(*columns, parameters))
+
+
 def agreement_bench():
     folder, header, netlist, _, parameters = corner_parameters()
 
@@ -404,17 +535,21 @@ def agreement_bench():
                        parameters={INPUT_PARAMETER: AGREEMENT_INPUT_FS})
     wave = read_wave(work / "wave.txt")
     circuit = read_codes(wave)
-    decisions = {name: int(count) for name, count in decision_figures(wave).items()}
+    samples = stage_samples(wave)
+    decisions = {name: int(count) for name, count in decision_counts(*samples).items()}
 
     # MODEL RUN
     program = compile_model(folder)
     record = run_model(program, Path(folder) / "record.txt", {**parameters, **dc_run()})
     agreement = agreement_figures(circuit, record["y"].astype(int))
+    steps = {**circuit_step_figures(samples, AGREEMENT_INPUT_FS, parameters),
+             **model_step_figures(record, parameters)}
 
-    merged(parameters, decisions, agreement)
+    merged(parameters, decisions, agreement, steps)
     print_figures(parameters)
     print_figures(decisions, "d")
     print_figures(agreement, ".5f")
+    print_figures(steps, ".4f")
 
 
 # SCALING AND LEVELS
@@ -458,8 +593,9 @@ def study(parameters, folder):
     folder.mkdir(parents=True, exist_ok=True)
     program = compile_model(folder)
 
-    record = run_model(program, folder / "sine_-6dbfs.txt", {**parameters, **sine_run()})
-    print(f"sndr_db = {sndr_db(record['y']):.2f} at {SINE_DBFS:.0f} dBFS")
+    values, _ = seeded_sndr(program, folder / "sine_-6dbfs.txt", {**parameters, **sine_run()})
+    print(f"{spread_line(values)} at {SINE_DBFS:.0f} dBFS")
+    print(seed_line(SEEDS, values))
 
     rows = ["level_dbfs sndr_db"]
     for level in LEVELS_DBFS:
@@ -494,6 +630,85 @@ def study(parameters, folder):
             print("\n".join(histogram_lines(f"{state} histogram ({name})", run[state])))
 
 
+# NOISE BUDGET
+# Each source scaled so that its term in uV rms halves: a white rms by 1/2, K of K/f by 1/4.
+HALVED = {"ktc1": ("noise1", 0.5), "ota1_white": ("amplifier1", 0.5),
+          "ota1_flicker": ("flicker1", 0.25), "stage2": ("noise2", 0.5)}
+QUIET = {"noise1": 0.0, "amplifier1": 0.0, "flicker1": 0.0, "noise2": 0.0}
+
+
+def halved(parameters, term):
+    name, scale = HALVED[term]
+    return {**parameters, name: parameters[name] * scale}
+
+
+def budget_study(parameters, folder):
+    """The in-band noise term by term, and SNDR with the largest term halved."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = compile_model(folder)
+
+    budget = noise_budget(parameters)
+    total = sum(budget.values())
+    print("in-band input-referred noise")
+    for term, power in sorted(budget.items(), key=lambda item: -item[1]):
+        print(f"  {term:13s} {math.sqrt(power) * FULL_SCALE_V * 1e6:6.2f} uV  "
+              f"{100 * power / total:5.1f}% of the power")
+    print(f"  {'total':13s} {math.sqrt(total) * FULL_SCALE_V * 1e6:6.2f} uV")
+
+    largest = max(budget, key=budget.get)
+    cases = [("as measured", parameters), (f"{largest} halved", halved(parameters, largest)),
+             ("without noise", {**parameters, **QUIET})]
+    results = {}
+    for name, values in cases:
+        results[name], _ = seeded_sndr(program, folder / "budget.txt", {**values, **sine_run()})
+        print(f"{name:24s} {spread_line(results[name])}")
+
+    # Quantization power from the quiet runs, plus the budget, as a check of the estimate.
+    signal = 10 ** (SINE_DBFS / 10) / 2
+    quantization = signal / 10 ** (statistics(results["without noise"])["mean"] / 10)
+    for name, values in cases[:2]:
+        expected = 10 * math.log10(signal / (quantization + in_band_noise(values)))
+        print(f"{name:24s} sndr {expected:.2f} dB expected from the budget")
+
+
+# AMPLITUDE SWEEP
+
+def amplitude_values(low, high, step):
+    if not (math.isfinite(low) and math.isfinite(high) and math.isfinite(step)):
+        raise BenchError("the amplitude sweep needs finite bounds and step")
+    if not (0 < low < high < 1 and step > 0):
+        raise BenchError(f"amplitudes {low} to {high} in steps of {step}: expected "
+                         "0 < low < high < 1 and a positive step")
+    count = int(round((high - low) / step)) + 1
+    if count > 1001:
+        raise BenchError(f"{count} amplitudes, at most 1001")
+    return np.round(low + step * np.arange(count), 12)
+
+
+def amplitude_study(parameters, folder, low, high, step, seeds):
+    """SNDR against the sine amplitude, each point the mean over seeds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = compile_model(folder)
+    rows, means = ["amplitude_fs sndr_db"], []
+    for amplitude in amplitude_values(low, high, step):
+        run = {**parameters, **sine_run(), "amplitude": float(amplitude)}
+        values = [sndr_db(run_model(program, folder / "amplitude.txt", {**run, "seed": seed})["y"])
+                  for seed in range(1, seeds + 1)]
+        means.append(float(np.mean(values)))
+        rows.append(f"{amplitude:.6f} {means[-1]:.3f}")
+        print(f"amplitude {amplitude:.6f} FS  sndr {means[-1]:6.2f} dB", flush=True)
+    (folder / "amplitudes.txt").write_text("\n".join(rows) + "\n")
+
+    spread = statistics(means)
+    largest = np.abs(np.diff(means)).max()
+    print(f"{len(means)} amplitudes from {low} to {high} FS, {seeds} seed(s) each: "
+          f"mean {spread['mean']:.2f} dB, sd {spread['sd']:.2f} dB, "
+          f"{spread['lowest']:.2f} dB to {spread['highest']:.2f} dB, "
+          f"largest step between neighbours {largest:.2f} dB")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m shelter.model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -502,14 +717,37 @@ def main(arguments=None):
     report = commands.add_parser("study", help="levels and histogram scaling at one corner")
     report.add_argument("--parameters", required=True, help="parameters.txt of a model bench run")
     report.add_argument("--out", required=True, help="folder for the records")
+    budget = commands.add_parser("budget", help="noise terms and SNDR with the largest halved")
+    budget.add_argument("--parameters", required=True, help="parameters.txt of a model bench run")
+    budget.add_argument("--out", required=True, help="folder for the records")
+    sweep = commands.add_parser("amplitudes", help="SNDR against the sine amplitude")
+    sweep.add_argument("--parameters", help="parameters.txt of a model bench run "
+                                            "(default: the circuit's coefficients, no noise)")
+    sweep.add_argument("--out", required=True, help="folder for the records")
+    sweep.add_argument("--low", type=float, default=0.49, help="lowest amplitude, FS")
+    sweep.add_argument("--high", type=float, default=0.51, help="highest amplitude, FS")
+    sweep.add_argument("--step", type=float, default=1e-4, help="amplitude step, FS")
+    sweep.add_argument("--seeds", type=int, default=1, help="noise seeds at each amplitude")
     options = parser.parse_args(arguments)
     try:
         if options.command == "study":
             study(read_parameters(options.parameters), options.out)
+        elif options.command == "budget":
+            budget_study(read_parameters(options.parameters), options.out)
+        elif options.command == "amplitudes":
+            if options.seeds < 1:
+                raise BenchError(f"--seeds {options.seeds}: one or more")
+            parameters = (CIRCUIT if options.parameters is None
+                          else read_parameters(options.parameters))
+            amplitude_study(parameters, options.out, options.low, options.high, options.step,
+                            options.seeds)
         else:
             {"sndr": sndr_bench, "agreement": agreement_bench}[options.command]()
     except (BenchError, WaveError, ValueError, OSError) as error:
         print(f"shelter.model: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"shelter.model: no parameter or figure {error.args[0]}", file=sys.stderr)
         return 1
     return 0
 

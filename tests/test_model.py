@@ -7,9 +7,11 @@ from shelter import model
 from shelter.decode import DECODE_LENGTH, DECODE_START, decode
 from shelter.ratios import ratios, sequence_samples
 from shelter.spectrum import sndr_db
-from shelter.wave import WaveError
+from shelter.stages import stage_samples
+from shelter.wave import WaveError, read_wave
 from synthetic import write
 from test_ratios import record as charge_record, steps as charge_steps
+from test_stages import stage_wave
 
 CLOCKS = 16384
 CYCLES = 17
@@ -121,7 +123,7 @@ def test_white_input_noise_sets_the_floor(program, tmp_path):
 
 
 def test_missing_white_noise_source_is_seen(tmp_path):
-    program = mutated(tmp_path, (" + noise1 * gaussian(KTC1)", ""))
+    program = mutated(tmp_path, (" + white1 * gaussian(WHITE1)", ""))
     measured = sndr_db(run(program, tmp_path, **SINE, noise1=2e-3)["y"])
     assert measured > 75
 
@@ -226,17 +228,19 @@ def test_model_parameters_from_block_figures():
     assert parameters["offset2"] == pytest.approx(-3e-3)
     assert parameters["threshold1"] == pytest.approx(5e-3)
     assert parameters["threshold2"] == pytest.approx(-7e-3)
-    white = 3.31356e-8 + 1e-16 * math.pi / 2 * 1e7
-    assert parameters["noise1"] == pytest.approx(math.sqrt(white), rel=1e-4)
+    assert parameters["noise1"] == pytest.approx(math.sqrt(3.31356e-8), rel=1e-4)
+    assert parameters["amplifier1"] == pytest.approx(math.sqrt(1e-16 * math.pi / 2 * 1e7))
     assert parameters["noise2"] == pytest.approx(math.sqrt(2 * 3.31356e-8), rel=1e-4)
     assert parameters["a2"] > 0.5 and parameters["d2"] > 0.125
 
 
 def test_in_band_noise_estimate():
+    quiet = {"noise1": 0.0, "amplifier1": 0.0, "flicker1": 0.0, "noise2": 0.0, "a2": 0.5,
+             "b2": 0.25}
     lowest = 3 * 2.56e6 / 65536
-    noise = model.in_band_noise({"noise1": 1e-3, "flicker1": 0.0})
-    assert noise == pytest.approx(1e-6 / 128)
-    noise = model.in_band_noise({"noise1": 0.0, "flicker1": 1e-10})
+    assert model.in_band_noise({**quiet, "noise1": 1e-3}) == pytest.approx(1e-6 / 128)
+    assert model.in_band_noise({**quiet, "amplifier1": 1e-3}) == pytest.approx(1e-6 / 128)
+    noise = model.in_band_noise({**quiet, "flicker1": 1e-10})
     assert noise == pytest.approx(1e-10 * math.log(10e3 / lowest))
 
 
@@ -383,16 +387,27 @@ def test_missing_charge_ratio_wave_fails(tmp_path, monkeypatch):
         model.measure_blocks(tmp_path, "h.spice", "cells.spice")
 
 
-def test_model_bench_prints_each_figure_once(program, tmp_path):
+def test_model_bench_prints_each_figure_once():
     ratio_names = {"cs1_ci1": 0.25, "cs2_cr2": 2.0, "cd2_cr2": 0.5, "e1_product": 1.0}
     measured = {**MEASURED, **ratio_names}
     parameters = model.model_parameters(measured, 27.0)
-    record = run(program, tmp_path, **SINE)
-    figures = model.sndr_figures(measured, parameters, record)
-    assert len(figures) == len(measured) + len(parameters) + 5
-    assert figures["e1_product"] == 1.0 and figures["sndr_db"] == sndr_db(record["y"])
+    figures = model.sndr_figures(measured, parameters, [81.0, 80.0], (0.4, 0.37))
+    assert len(figures) == len(measured) + len(parameters) + 12
+    assert figures["e1_product"] == 1.0 and figures["sndr_db"] == 80.5
+    assert figures["x1_peak"] == 0.4 and figures["x2_peak"] == 0.37
     with pytest.raises(model.BenchError, match="a1"):
-        model.sndr_figures({**measured, "a1": 0.25}, parameters, record)
+        model.sndr_figures({**measured, "a1": 0.25}, parameters, [81.0, 80.0], (0.4, 0.37))
+
+
+def test_sndr_figure_is_the_mean_over_seeds_with_its_spread():
+    parameters = model.model_parameters(MEASURED, 27.0)
+    for values in ([79.0, 82.0, 80.0], [82.0, 80.0, 79.0]):
+        figures = model.sndr_figures({}, parameters, values, (0.4, 0.37))
+        assert figures["sndr_db"] == pytest.approx(80.333333, abs=1e-5)
+        assert figures["sndr_sd_db"] == pytest.approx(math.sqrt(7 / 3))
+        assert figures["sndr_lowest_db"] == 79.0 and figures["sndr_highest_db"] == 82.0
+    with pytest.raises(model.BenchError):
+        model.sndr_figures({}, parameters, [81.0], (0.4, 0.37))
 
 
 def test_repeated_figure_name_fails():
@@ -410,3 +425,132 @@ def test_scaling_coefficients_and_spread():
                                        "b2": 0.25, "factor": 1.0}
     assert model.spread(model.CIRCUIT) == 8
     assert model.spread(model.scaled(0.25, 0.25)) == 4
+
+
+# NOISE SEEDS
+
+NOISY = {"noise1": 1e-3, "noise2": 1e-3, "flicker1": 1e-9}
+
+
+@pytest.mark.parametrize("source, state", [("noise1", "x1"), ("amplifier1", "x1"),
+                                           ("flicker1", "x1"), ("noise2", "x2")])
+def test_seed_reaches_each_noise_source(program, tmp_path, source, state):
+    def record(seed):
+        level = NOISY.get(source, 1e-3)
+        return run(program, tmp_path, **SINE, **{source: level}, seed=seed)[state]
+    first = record(1)
+    assert np.array_equal(record(1), first)
+    assert not np.array_equal(record(2), first)
+
+
+def test_seeds_give_sndr_values_that_scatter(program, tmp_path):
+    values, peaks = model.seeded_sndr(program, tmp_path / "record.txt", {**SINE, **NOISY},
+                                      seeds=[1, 2, 3])
+    assert len(set(values)) == 3
+    assert values[0] == sndr_db(model.read_record(tmp_path / "record.txt")["y"])
+    assert 0.3 < peaks[0] < 0.5 and 0.3 < peaks[1] < 0.5
+    assert not (tmp_path / "seed_record.txt").exists()
+    again, _ = model.seeded_sndr(program, tmp_path / "record.txt", {**SINE, **NOISY},
+                                 seeds=[3, 1])
+    assert again == [values[2], values[0]]
+
+
+def test_amplifier_noise_adds_in_power_to_the_sampled_noise(program, tmp_path):
+    both = sndr_db(run(program, tmp_path, **SINE, noise1=1.2e-3, amplifier1=1.6e-3)["y"])
+    one = sndr_db(run(program, tmp_path, **SINE, noise1=2e-3)["y"])
+    assert both == pytest.approx(one, abs=0.05)
+
+
+def test_amplitude_sweep_points():
+    amplitudes = model.amplitude_values(0.49, 0.51, 1e-4)
+    assert len(amplitudes) == 201
+    assert amplitudes[0] == 0.49 and amplitudes[100] == 0.5 and amplitudes[-1] == 0.51
+    for low, high, step in [(0.51, 0.49, 1e-4), (0.49, 0.51, 0.0), (0.49, 0.51, -1e-4),
+                            (0.1, 0.9, 1e-4), (0.49, math.nan, 1e-4), (0.0, 0.5, 0.1)]:
+        with pytest.raises(model.BenchError):
+            model.amplitude_values(low, high, step)
+
+
+# ONE-STEP PREDICTION
+
+IDEAL = {"a1": 0.25, "b1": 0.25, "gain1": 0.0, "settling1": 0.0, "offset1": 0.0,
+         "a2": 0.5, "d2": 0.125, "b2": 0.25, "gain2": 0.0, "settling2": 0.0, "offset2": 0.0}
+LOSSY = {**IDEAL, "gain1": 500.0, "gain2": 300.0, "settling1": 1e-3, "settling2": 2e-3,
+         "offset1": 3e-3, "offset2": -4e-3, "threshold1": 0.01, "threshold2": -0.02}
+
+
+def prediction_record(program, tmp_path, parameters=LOSSY):
+    return run(program, tmp_path, **parameters, **model.dc_run())
+
+
+def test_model_record_predicts_itself(program, tmp_path):
+    figures = model.model_step_figures(prediction_record(program, tmp_path), LOSSY)
+    assert set(figures) == {f"model_{state}_error_{kind}_mv" for state in ("x1", "x2")
+                            for kind in ("rms", "max")}
+    assert max(figures.values()) < 1e-5
+
+
+def test_model_without_its_losses_misses_the_lossy_record(program, tmp_path):
+    figures = model.model_step_figures(prediction_record(program, tmp_path), IDEAL)
+    assert figures["model_x1_error_rms_mv"] > 0.1 and figures["model_x2_error_rms_mv"] > 0.1
+
+
+@pytest.mark.parametrize("name, state, expected", [
+    ("b1", "x1", lambda record: 2.5),
+    ("a1", "x1", lambda record: 0.25 * 0.382 * 10),
+    ("a2", "x2", lambda record: 0.5 * 10 * math.sqrt(np.mean(record["x1"][64:-1] ** 2)))])
+def test_coefficient_off_by_one_percent(program, tmp_path, name, state, expected):
+    record = prediction_record(program, tmp_path, IDEAL)
+    figures = model.model_step_figures(record, {**IDEAL, name: IDEAL[name] * 1.01})
+    other = "x2" if state == "x1" else "x1"
+    assert figures[f"model_{state}_error_rms_mv"] == pytest.approx(expected(record), rel=1e-4)
+    assert figures[f"model_{other}_error_rms_mv"] < 1e-5
+
+
+def test_swapped_v1_sign_is_caught(program, tmp_path):
+    record = prediction_record(program, tmp_path, IDEAL)
+    record["v1"] = -record["v1"]
+    figures = model.model_step_figures(record, IDEAL)
+    assert figures["model_x1_error_rms_mv"] == pytest.approx(500.0, rel=1e-6)
+    assert figures["model_x2_error_rms_mv"] == pytest.approx(250.0, rel=1e-6)
+
+
+def test_step_figures_of_known_errors():
+    for errors in (([3e-3, -4e-3], [0.0, 1e-3]), ([-4e-3, 3e-3], [1e-3, 0.0])):
+        figures = model.step_figures("circuit", errors)
+        assert figures["circuit_x1_error_rms_mv"] == pytest.approx(math.sqrt(12.5))
+        assert figures["circuit_x1_error_max_mv"] == pytest.approx(4.0)
+        assert figures["circuit_x2_error_rms_mv"] == pytest.approx(math.sqrt(0.5))
+        assert figures["circuit_x2_error_max_mv"] == pytest.approx(1.0)
+
+
+def test_garbled_prediction_input_fails():
+    column = np.zeros(8)
+    with pytest.raises(model.BenchError):
+        model.step_errors(column, column, column[:7], column, column, IDEAL)
+    with pytest.raises(model.BenchError):
+        model.step_errors(*[column[:1]] * 5, IDEAL)
+    broken = column.copy()
+    broken[3] = math.nan
+    with pytest.raises(model.BenchError):
+        model.step_errors(column, broken, column, column, column, IDEAL)
+    with pytest.raises(KeyError):
+        model.step_errors(*[column] * 5, {name: value for name, value in IDEAL.items()
+                                          if name != "gain2"})
+
+
+def test_circuit_record_is_predicted_from_its_clock_samples(tmp_path):
+    # The synthetic transistor record follows the ideal equations at +0.25 FS.
+    samples = stage_samples(read_wave(stage_wave(tmp_path)))
+    assert max(model.circuit_step_figures(samples, 0.25, IDEAL).values()) < 1e-6
+    figures = model.circuit_step_figures(samples, 0.25, {**IDEAL, "b1": 0.25 * 1.01})
+    assert figures["circuit_x1_error_rms_mv"] == pytest.approx(2.5, rel=1e-4)
+    assert model.circuit_step_figures(samples, -0.25, IDEAL)["circuit_x1_error_max_mv"] \
+        == pytest.approx(125.0, rel=1e-4)
+
+
+def test_agreement_figure_names_are_distinct():
+    names = [*model.agreement_figures(np.ones(256, dtype=int), np.ones(256, dtype=int)),
+             *model.step_figures("circuit", ([0.0, 0.0], [0.0, 0.0])),
+             *model.step_figures("model", ([0.0, 0.0], [0.0, 0.0]))]
+    assert len(set(names)) == len(names) == 11
