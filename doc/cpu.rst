@@ -11,21 +11,27 @@ iterations) are the figures to trust, and the CPU times are a guide.
 Whole check
 -----------
 
-The clean-clone .ci/run of commit 745886f on this machine had not finished when this record
-was written, 56 minutes after it started: apt, the Python environment and the tests took
-about 2 minutes, signoff/integ1.toml (DRC, LVS, extraction and integ1_step at four corners)
-and signoff/integ2.toml about 4 minutes, and the modulator's runs up to its model bench
-about 47 minutes, with eight runs at a time. The agreement bench, the rest of the model's
-mismatch samples and the planted faults were still running. The table gives the wall time
-of each finished run, from the writing of its deck to its last file; with eight runs side
-by side a run's wall time is its CPU time plus what it loses to the others, and these are
-1.5 to 2 times the times of the same runs alone. The first release recorded about 217 CPU
-minutes for the modulator. This step drops the 20 charge_ratio runs and makes integ1_step
-and clkgen_tran cheaper, and adds wake_cm (five runs) and a longer powerdown bench, while
-the drawn CMFB block adds 272 wiring capacitors and the reset sequencers and shorts 61 MOSFETs to
-integ1's extraction, which every whole-circuit run carries.
+The clean-clone .ci/run of commit bec2ba2 on this machine took 3,756 s (63 minutes) and
+24,143 s of CPU (402 minutes, user plus system, measured around the whole run): apt, the
+Python environment and the tests about 2 minutes, signoff/integ1.toml and
+signoff/integ2.toml about 4 minutes, and signoff/modulator.toml 3,233 s for its rows and
+309 s for its four planted faults, with up to eight runs at a time. The model bench's 20
+mismatch samples took 174 s each on average, and the combiner's flow 82 s. The table
+gives the wall time of each run, from the writing of its deck to its last file. With eight
+runs side by side a run's wall time is its CPU time plus what it loses to the others, 1.5
+to 2 times the time of the same run alone. The whole check is four times the 100 CPU
+minutes set for it, so a machine three to four times slower would not land within 120
+minutes (cpu_budget in signoff/pending).
 
-.. list-table:: Wall time of each run in the clean-clone .ci/run (seconds)
+The run ends on the four agreement runs, which start after the model bench and leave most
+cores idle for their last 20 minutes. Against the run of commit 745886f, this step adds
+eight noise seeds to each model run (about 35 s a run, 14 CPU minutes in all) and the
+combiner_progress monitor, whose cost is within the scatter of a run (wake_cm at ss_cold
+with and without it: 426 s and 385 s for two runs side by side, with identical waves).
+The power and overload testbenches run in sweeps/sweeps.toml alone, outside CI (about 340 s
+and 470 s to 670 s a corner).
+
+.. list-table:: Wall time of each run in the clean-clone .ci/run of commit bec2ba2 (seconds)
    :header-rows: 1
 
    * - Bench
@@ -34,51 +40,65 @@ integ1's extraction, which every whole-circuit run carries.
      - ss_cold
      - ff_hot
    * - wakeup
-     - 1833 s
-     - 1783 s
-     - 2029 s
-     - 1778 s
+     - 1509 s
+     - 1739 s
+     - 1867 s
+     - 1622 s
    * - modulator_dc
-     - 1365 s
-     - 1402 s
-     - 1585 s
-     - 1406 s
-   * - wake_cm
-     - 151 s
-     - 151 s
-     - 175 s
+     - 1112 s
+     - 1145 s
+     - 1264 s
+     - 1151 s
+   * - agreement
+     - 1117 s
+     - 1152 s
+     - 1193 s
+     - 1124 s
+   * - model (corner, 8 seeds)
+     - 173 s
      - 149 s
-   * - comparator_tran
-     - 177 s
-     - 166 s
-     - 164 s
+     - 181 s
+     - 181 s
+   * - wake_cm
      - 157 s
-   * - integ1_step
-     - 203 s
-     - 169 s
-     - 210 s
-     - 185 s
+     - 158 s
+     - 155 s
+     - 140 s (209 s at -40 C)
+   * - comparator_tran
+     - 187 s
+     - 172 s
+     - 184 s
+     - 164 s
+   * - integ1_step (modulator.toml)
+     - 150 s
+     - 143 s
+     - 134 s
+     - 139 s
+   * - integ1_step (integ1.toml)
+     - 142 s
+     - 127 s
+     - 153 s
+     - 121 s
    * - powerdown
      - 
      - 
      - 
-     - 112 s
+     - 138 s
    * - clkgen_tran
-     - 18 s
+     - 20 s
      - 17 s
-     - 17 s
-     - 18 s
+     - 21 s
+     - 19 s
    * - ota1_ac
-     - 83 s
-     - 39 s
-     - 69 s
+     - 71 s
+     - 28 s
+     - 54 s
      - 28 s
    * - ota2_ac
      - 46 s
-     - 12 s
-     - 44 s
-     - 16 s
-
+     - 8 s
+     - 51 s
+     - 15 s
 
 Where the time of a whole-circuit run goes
 ------------------------------------------

@@ -103,7 +103,7 @@ Wake-up follows the same sequence whatever the input or the state left by power-
 .. image:: plots/wakeup.png
 
 The wake-up plot comes from the wakeup testbench at tt in the clean-clone CI run of commit
-ab74fca, with the drawn first integrator extracted and every other block as schematic. Both
+bec2ba2, with the drawn first integrator extracted and every other block as schematic. Both
 integrators start at full scale from the state that a long power-down leaves, and the input
 is +0.9 FS. The upper panel shows the OTA output common modes at the end of each phase
 against their settled levels, and the lower one the decode of 192 clocks from each clock
@@ -145,7 +145,7 @@ Results by corner
 -----------------
 
 The figures below come from ``signoff run`` on signoff/modulator.toml and
-signoff/integ1.toml in the clean-clone CI run of commit 2b702ef. Every testbench that holds
+signoff/integ1.toml in the clean-clone CI run of commit bec2ba2. Every testbench that holds
 the first integrator simulates its Magic extraction (capacitance only), because
 signoff/modulator.toml gives integ1 its layout, and the blocks around it are schematics with
 estimated wire loads. The Source column marks these rows as "integ1 extracted". Note that
@@ -155,36 +155,38 @@ schematic", although the netlist of each of these testbenches carries the extrac
 ==================================================  ============  =======  =======  =======  =======  =================
 Figure                                              Limit         tt       ss_hot   ss_cold  ff_hot   Source
 ==================================================  ============  =======  =======  =======  =======  =================
-integ1 settling to 0.05% after a 0.5 V step (ns)    at most 100   56.4     75.4     64.7     54.3     extracted layout
+integ1 settling to 0.05% after a 0.5 V step (ns)    at most 100   56.7     75.9     65.2     54.7     extracted layout
 OTA1 DC gain (dB)                                   at least 60   68.8     67.9     67.4     67.9     schematic
-OTA1 differential phase margin in p2 (deg)          at least 60   79.2     81.0     82.2     77.9     schematic
-OTA1 common-mode phase margin (deg)                 at least 45   86.1     86.3     88.6     85.2     schematic
-OTA2 differential phase margin in p2 (deg)          at least 60   79.4     80.3     79.3     79.7     schematic
-OTA2 common-mode phase margin (deg)                 at least 45   79.8     78.9     80.8     79.1     schematic
-Decoded +0.25 FS DC error (%FS)                     at most 1     0.0000   0.0000   0.0000   0.0000   integ1 extracted
-Active analog power (mW)                            at most 0.8   0.420    0.378    0.365    0.477    integ1 extracted
-Common modes within 5 mV after enable (µs)          at most 5     4.979    4.589    4.589    4.979    integ1 extracted
-Decode at clock 64 against settled (%FS)            at most 1     0.0610   0.0824   0.0610   0.0610   integ1 extracted
-Settled decode against the +0.9 FS input (%FS)      at most 1     0.0481   0.0481   0.0481   0.0481   integ1 extracted
-Integrator outputs before reset release (mV)        at most 10    0.022    0.508    0.012    0.022    integ1 extracted
+OTA1 differential phase margin in p2 (deg)          at least 60   79.7     81.3     82.5     78.4     schematic
+OTA1 common-mode phase margin (deg)                 at least 45   86.5     86.7     88.7     85.8     schematic
+OTA2 differential phase margin in p2 (deg)          at least 60   80.6     81.4     80.5     80.8     schematic
+OTA2 common-mode phase margin (deg)                 at least 45   82.3     81.5     83.0     81.9     schematic
+Decoded +0.25 FS DC error (%FS)                     at most 1     0.1074   0.0859   0.0859   0.0430   integ1 extracted
+Active analog power (mW)                            at most 0.8   0.421    0.379    0.367    0.478    integ1 extracted
+Common modes within 5 mV after enable (µs)          at most 5     1.854    1.269    1.464    1.854    integ1 extracted
+Common modes within 5 mV, 40-clock bench (µs)       at most 5     1.854    1.854    1.464    1.464    integ1 extracted
+Decode at clock 64 against settled (%FS)            at most 1     0.0283   0.0231   0.0017   0.0017   integ1 extracted
+Settled decode against the +0.9 FS input (%FS)      at most 1     0.1442   0.0962   0.0962   0.0962   integ1 extracted
+Integrator outputs before reset release (mV)        at most 10    0.009    0.059    0.014    0.011    integ1 extracted
 Cs1, one side (pF)                                  at least 0.5  0.585    0.667    0.667    0.509    schematic
-Bootstrapped input switch, 0.4 V to 1.4 V (kohm)    at most 23    0.510    0.880    0.556    0.514    schematic
+Bootstrapped input switch, 0.4 V to 1.4 V (kohm)    at most 23    0.504    0.879    0.560    0.512    schematic
 Reference switch to vrefp (ohm)                     at most 975   474      479      568      396      schematic
 Virtual-ground switch at vcmi (ohm)                 at most 975   261      566      496      260      schematic
-Bootstrap device terminal-pair voltage (V)          at most 1.98  1.811    1.635    1.719    1.987    schematic
-Gap between the p1 and p2 families (ns)             at least 2    5.45     8.66     8.00     4.32     schematic
-Lead of p1e and p2e over p1 and p2 (ns)             at least 1    2.20     3.73     2.88     1.93     schematic
-Comparator clock pulse (ns)                         at least 2    5.50     8.80     8.07     4.37     schematic
-Stage-2 x1 gain over v2 feedback, fitted            1.98 to 2.02  1.9889   1.9905   1.9923   1.9885   integ1 extracted
-2 (Cs2/Cr2) (Cs1/Ci1), fitted                       0.99 to 1.01  0.9953   0.9958   0.9966   0.9952   integ1 extracted
-Stage-2 v1 feedback over v2 feedback, fitted        0.45 to 0.55  0.4995   0.4996   0.4997   0.4990   integ1 extracted
+Bootstrap device terminal-pair voltage (V)          at most 1.98  1.832    1.734    1.847    2.004    schematic
+Boosted pairs less vdd (V)                          at most 0     -0.053   -0.008   0.011    -0.124   schematic
+Gap between the p1 and p2 families (ns)             at least 2    5.38     8.55     7.92     4.27     schematic
+Lead of p1e and p2e over p1 and p2 (ns)             at least 1    2.42     4.01     3.30     2.07     schematic
+Comparator clock pulse (ns)                         at least 2    5.43     8.70     7.98     4.34     schematic
+Stage-2 x1 gain over v2 feedback, fitted            1.98 to 2.02  1.9900   1.9910   1.9910   1.9882   integ1 extracted
+2 (Cs2/Cr2) (Cs1/Ci1), fitted                       0.99 to 1.01  0.9957   0.9961   0.9960   0.9952   integ1 extracted
+Stage-2 v1 feedback over v2 feedback, fitted        0.45 to 0.55  0.4995   0.4996   0.4995   0.4995   integ1 extracted
 ==================================================  ============  =======  =======  =======  =======  =================
 
-- The table above comes from the first release and was not rerun in full in this step; the
-  README gives every row from the clean-clone run of commit 745886f. With the edges resolved
-  the bootstrap device's terminal-pair voltage reads 2.004 V at ff_hot against 1.98 V and is
-  recorded out of reach, and the boosted pairs pass vdd by 11 mV at ss_cold; both are listed
-  in signoff/pending.
+- The bootstrap device's terminal-pair voltage reads 2.004 V at ff_hot against 1.98 V and is
+  recorded out of reach, and the boosted pairs pass vdd by 11 mV at ss_cold. Both are
+  listed in signoff/pending.
+- The 40-clock wake-up bench also ran at ff, 1.98 V, -40 °C, where the common modes settle
+  within 5 mV in 1.854 µs.
 - The active-power limit applies at tt alone. The other corners' figures are printed by the
   same testbench and are given for reference.
 - The input-switch row is the switch alone, held to 23 kohm so that the path with the 1 kohm
@@ -195,14 +197,14 @@ Stage-2 v1 feedback over v2 feedback, fitted        0.45 to 0.55  0.4995   0.499
 - In modulator_dc (clocks 64 to 255) and wakeup (clocks 64 to 382) no decision disagreed with
   the sign of an integrator output 5 mV or more from zero, and none changed while held, at
   every corner (integ1 extracted).
-- Over 20 mismatch samples at tt, 2 (Cs2/Cr2) (Cs1/Ci1) ranges from 0.99288 to 0.99672
-  against 0.99 to 1.01 (integ1 extracted).
+- Over 20 mismatch samples at tt, 2 (Cs2/Cr2) (Cs1/Ci1) ranges from 0.99418 to 0.99892
+  against 0.99 to 1.01 (integ1 extracted, charge-ratio deck inside the model bench).
 
 .. image:: plots/integ1_settling.png
 
-The settling plot comes from ``signoff sim signoff/integ1.toml integ1_step --corner ss_hot``
-on commit b220bb2, the extracted first integrator at its slowest corner. Its settle_ns of
-75.411 ns equals that of the CI run. The step starts at the fall of clk that opens a
+The settling plot comes from integ1_step at ss_hot in the clean-clone CI run of commit
+bec2ba2 (signoff/integ1.toml), the extracted first integrator at its slowest corner, with
+a settle_ns of 75.887 ns. The step starts at the fall of clk that opens a
 stretched p2, so the time to settle includes the delay from clk to p2.
 
 The combiner was checked on its RTL and on its routed netlist:
@@ -341,17 +343,17 @@ plate) charged at the start of every p1 from the reference level that the previo
 left on it, plus a small charge drawn by the bootstrapped switch whatever the step. The
 power runs fit the charge drawn in each clock against that step over clocks 32 to 63:
 
-========================================  ========  ========  ========  ========
-Input load, +0.25 FS                      tt        ss_hot    ss_cold   ff_hot
-========================================  ========  ========  ========  ========
-Sampled capacitance, vinp (pF)            0.706     0.786     0.786     0.630
-Sampled capacitance, vinn (pF)            0.715     0.798     0.796     0.640
-Charge drawn whatever the step, vinp (pC) 0.106     0.102     0.091     0.109
-Largest charge in a clock, vinp (pC)      0.547     0.606     0.585     0.506
-Peak current, vinp, 1 kohm source (mA)    0.33      0.23      0.20      0.35
-Average current, vinp (µA)                0.272     0.260     0.233     0.278
-Average current, vinn (µA)                0.242     0.236     0.201     0.242
-========================================  ========  ========  ========  ========
+==========================================  ========  ========  ========  ========
+Input load, +0.25 FS                        tt        ss_hot    ss_cold   ff_hot
+==========================================  ========  ========  ========  ========
+Sampled capacitance, vinp (pF)              0.706     0.786     0.786     0.630
+Sampled capacitance, vinn (pF)              0.715     0.798     0.796     0.640
+Charge drawn whatever the step, vinp (pC)   0.106     0.102     0.091     0.109
+Largest charge in a clock, vinp (pC)        0.547     0.606     0.585     0.506
+Peak current, vinp, 1 kohm source (mA)      0.33      0.23      0.20      0.35
+Average current, vinp (µA)                  0.272     0.260     0.233     0.278
+Average current, vinn (µA)                  0.242     0.236     0.201     0.242
+==========================================  ========  ========  ========  ========
 
 - The sampled capacitance follows the corner of the MIM capacitors (0.63 pF to 0.80 pF).
 - The loop returns the charge of Cs1 on average, because the mean reference level that
@@ -596,9 +598,10 @@ rounded one on the mean over amplitude, where the single records at -6 dBFS gave
 
 .. image:: plots/sndr_level.png
 
-Both plots come from ``make model-sndr`` at tt, which runs the model bench and then the
-model on its parameters at levels from -90 dBFS to 0 dBFS in 5 dB steps. SNDR reads 81.1 dB
-at -6 dBFS (one seed) and 86.4 dB at 0 dBFS, and crosses 0 dB near -88 dBFS.
+Both plots come from ``make model-sndr`` at tt on commit bec2ba2, which runs the model
+bench and then the model on its parameters at levels from -90 dBFS to 0 dBFS in 5 dB steps,
+one seed a level. SNDR reads 81.01 dB at -6 dBFS as the mean of eight seeds, 86.74 dB at
+0 dBFS, and crosses 0 dB near -89 dBFS.
 
 Coefficient scaling
 ~~~~~~~~~~~~~~~~~~~

@@ -23,16 +23,15 @@ average of 192 samples of y after the 64 wake clocks.
 
 ## Results
 
-The figures below come from the clean-clone .ci/run of commit 745886f on an 8-core machine,
-at the four corners of the specification: tt (1.8 V, 27 °C), ss_hot (1.62 V, 125 °C),
-ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 125 °C), the slow corners with resistors and
-capacitors high and ff_hot with them low. That run had not finished when this record was
-written: the agreement bench, the last mismatch samples of the model bench and the planted
-faults were still running, and the Status column says where a figure comes from another run
-of this step or from the first release. Worst is the worst corner's figure. Every bench that
-holds the first integrator simulates its extracted layout, capacitance only, with the other
-blocks on their schematics with estimated wire loads. The SNDR rows come from the behavioural
-model on the block parameters that the same run measured (doc/datasheet.rst).
+The figures below come from the clean-clone .ci/run of commit bec2ba2 on an 8-core machine
+(nproc 8, AMD EPYC), at the four corners of the specification: tt (1.8 V, 27 °C), ss_hot
+(1.62 V, 125 °C), ss_cold (1.62 V, -40 °C) and ff_hot (1.98 V, 125 °C), the slow corners
+with resistors and capacitors high and ff_hot with them low. The run took 3,756 s and
+ended with SIGNOFF PASS for integ1 and SIGNOFF OPEN for integ2 and the modulator, whose
+open rows are those of signoff/pending. Worst is the worst corner's figure. Every bench
+that holds the first integrator simulates its extracted layout, capacitance only, with the
+other blocks on their schematics with estimated wire loads. The SNDR rows come from the
+behavioural model on the block parameters that the same run measured (doc/datasheet.rst).
 
 | Row | Limit | Worst | Unit | At | Source | Status |
 |---|---|---|---|---|---|---|
@@ -44,51 +43,54 @@ model on the block parameters that the same run measured (doc/datasheet.rst).
 | OTA2 common-mode loop phase margin | at least 45 | 81.547 | deg | ss_hot | schematic | met |
 | Decoded +0.25 FS DC error at the typical corner | at most 1 | 0.1074 | %FS | tt | integ1 extracted, rest schematic | met |
 | Decoded +0.25 FS DC error before trim, without mismatch | at most 1 | 0.1074 | %FS | tt | integ1 extracted, rest schematic | met |
-| OTA output common modes within 5 mV after enable | at most 5 | 1.854 | us | ff_hot | integ1 extracted, rest schematic | met |
+| OTA output common modes within 5 mV after enable | at most 5 | 1.854 | us | tt | integ1 extracted, rest schematic | met |
 | Decoded output 64 clocks after enable against its settled value | at most 1 | 0.0283 | %FS | tt | integ1 extracted, rest schematic | met |
 | Power-down supply current, bench bias and combiner excluded | at most 5 | 0.042426 | uA | ff_hot | integ1 extracted, rest schematic | met |
 | Active analog power | at most 0.8 | 0.42104 | mW | tt | integ1 extracted, rest schematic | met |
-| Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner | at least 72 | 79.337 | dB | ff_hot | model on block parameters (integ1 extracted, rest schematic) | met |
-| SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 | not finished | dB |  | model on block parameters (integ1 extracted, rest schematic) | stretch; 80.58 dB or more in the samples finished |
-| Decoded DC output of the model against the transistor circuit at -0.382 FS, an input whose y pattern does not repeat within the decode | at most 0.5 | 0.02148 | %FS | tt, ss_cold | model against transistors (integ1 extracted, rest schematic) | met in the agreement runs of this step at tt and ss_cold; the CI run had not finished |
-| Self-checking combiner bench failures | at most 0 | 0 |  | tt | RTL | met, first-release run |
-| Unknown combiner outputs after reset | at most 0 | 0 |  | tt | RTL | met, first-release run |
-| Setup slack at the slow and fast corners, 5% derate | at least 0 | 182.77 | ns | ss_100C_1v60 | routed combiner | met, first-release run |
-| Hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1065 | ns | ff_n40C_1v95 | routed combiner | met, first-release run |
-| Detailed-route violations | at most 0 | 0 |  |  | routed combiner | met, first-release run |
+| Peak SNDR at -6 dBFS in 10 kHz, model with block parameters of the corner, mean of eight noise seeds | at least 72 | 79.951 | dB | ff_hot | model on block parameters (integ1 extracted, rest schematic) | met |
+| SNDR at -6 dBFS over 20 mismatch samples, model with matching from block benches | at least 70 | 80.593 | dB | tt sample 16 | model on block parameters (integ1 extracted, rest schematic) | met (stretch) |
+| Lowest of the eight noise seeds behind the SNDR row | at least 72 | 79.421 | dB | ff_hot | model on block parameters (integ1 extracted, rest schematic) | met (stretch) |
+| Decoded DC output of the model against the transistor circuit at -0.382 FS, an input whose y pattern does not repeat within the decode | at most 0.5 | 0.12887 | %FS | ss_cold | model against transistors (integ1 extracted, rest schematic) | met |
+| x1 of the transistor run against the model's one-clock prediction, rms, -0.382 FS | at most 1 | 0.7204 | mV | ff_hot | model against transistors (integ1 extracted, rest schematic) | met (stretch) |
+| x2 of the transistor run against the model's one-clock prediction, rms, -0.382 FS | at most 2 | 1.339 | mV | ff_hot | model against transistors (integ1 extracted, rest schematic) | met (stretch) |
+| Self-checking combiner bench failures | at most 0 | 0 |  | RTL | RTL | met |
+| Unknown combiner outputs after reset | at most 0 | 0 |  | RTL | RTL | met |
+| Setup slack at the slow and fast corners, 5% derate | at least 0 | 182.77 | ns | ss_100C_1v60 | routed combiner | met |
+| Hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1065 | ns | ff_n40C_1v95 | routed combiner | met |
+| Detailed-route violations | at most 0 | 0 |  | routed layout | routed combiner | met |
 | OTA output common modes within 5 mV after enable, 40-clock wake-up | at most 5 | 1.854 | us | tt | integ1 extracted, rest schematic | met |
 | OTA output common modes within 5 mV after enable at ff, 1.98 V, -40 C, 40-clock wake-up | at most 5 | 1.854 | us | ff, 1.98 V, -40 C | integ1 extracted, rest schematic | met |
-| Half of the wake_cm limit, for the margin | at most 2.5 | 1.854 | us | ff_hot | integ1 extracted, rest schematic | met (stretch) |
+| Half of the wake_cm limit, for the margin | at most 2.5 | 1.854 | us | tt | integ1 extracted, rest schematic | met (stretch) |
 | Half of the wake_cm limit at ff, 1.98 V, -40 C, for the margin | at most 2.5 | 1.854 | us | ff, 1.98 V, -40 C | integ1 extracted, rest schematic | met (stretch) |
 | First sampling capacitor Cs1, one side, for kT/C | at least 0.5 | 0.50899 | pF | ff_hot | schematic | met |
 | Bootstrapped input switch over 0.4 V to 1.4 V, at most 24 kohm with the 1 kohm source | at most 23 | 0.87877 | kohm | ss_hot | schematic | met |
 | Reference switch to vrefp, half of the 2 kohm p2 charge path less the 50 ohm source | at most 975 | 568.27 | ohm | ss_cold | schematic | met |
 | Virtual-ground switch at vcmi, the other half of the p2 charge path | at most 975 | 565.85 | ohm | ss_hot | schematic | met |
-| Largest terminal-pair voltage of any bootstrap device, passing 0.3 V to 1.5 V | at most 1.98 | 2.0037 | V | ff_hot | schematic | missed, pending |
+| Largest terminal-pair voltage of any bootstrap device, passing 0.3 V to 1.5 V | at most 1.98 | 2.0037 | V | ff_hot | schematic | missed, out of reach, pending |
 | Largest boosted pair of the bootstrap (gate to in, out and bottom, top to vdd, pgate to top) less vdd, passing 0.3 V to 1.5 V | at most 0 | 0.011461 | V | ss_cold | schematic | missed, pending |
 | Gap between the p1 and p2 families | at least 2 | 4.269 | ns | ff_hot | schematic | met |
 | p1e and p2e fall ahead of p1 and p2 | at least 1 | 2.0659 | ns | ff_hot | schematic | met |
 | Comparator clock pulse in the gap before p1, longer than the 0.6 ns to 1.4 ns decision at 1 mV | at least 2 | 4.336 | ns | ff_hot | schematic | met |
-| Every phase held low in power-down with the clock running (1 = held) | at least 1 | 1 |  | ss_cold | schematic | met |
-| Timing measures of the clock-generator bench that found no edge | at most 0 | 0 |  | ss_cold | schematic | met |
-| Measures of the comparator bench that found no edge or level | at most 0 | 0 |  | ss_cold | schematic | met |
-| Wrong comparator decisions over inputs from 1 mV to 0.6 V of both signs, clocked by a square wave and by the pc pulse of clkgen | at most 0 | 0 |  | ss_cold | schematic | met |
+| Every phase held low in power-down with the clock running (1 = held) | at least 1 | 1 |  | every corner | schematic | met |
+| Timing measures of the clock-generator bench that found no edge | at most 0 | 0 |  | every corner | schematic | met |
+| Measures of the comparator bench that found no edge or level | at most 0 | 0 |  | every corner | schematic | met |
+| Wrong comparator decisions over inputs from 1 mV to 0.6 V of both signs, clocked by a square wave and by the pc pulse of clkgen | at most 0 | 0 |  | every corner | schematic | met |
 | Fitted stage-2 x1 gain over the v2 feedback gain, the digital factor 2 within 1% | at least 1.98, at most 2.02 | 1.9882 |  | ff_hot | integ1 extracted, rest schematic | met |
-| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, clocks 64 to 255 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
-| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2 (combiner, Cd2, stage-1 DAC), clocks 64 to 255 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, clocks 64 to 255 | at most 0 | 0 |  | every corner | integ1 extracted, rest schematic | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2 (combiner, Cd2, stage-1 DAC), clocks 64 to 255 | at most 0 | 0 |  | every corner | integ1 extracted, rest schematic | met |
 | Fitted 2 (Cs2/Cr2) (Cs1/Ci1), the analog factor that cancels the stage-1 error in the combiner, within 1% of 1 | at least 0.99, at most 1.01 | 0.99517 |  | ff_hot | integ1 extracted, rest schematic | met |
 | Fitted stage-2 v1 feedback over v2 feedback, nominally Cd2/Cr2 = 1/2 | at least 0.45, at most 0.55 | 0.49947 |  | ff_hot | integ1 extracted, rest schematic | met |
 | Both differential integrator outputs just before reset is released, from the full-scale state | at most 10 | 0.059313 | mV | ss_hot | integ1 extracted, rest schematic | met |
 | Decode of clocks 256 to 383 after enable against the +0.9 FS input | at most 1 | 0.1442 | %FS | tt | integ1 extracted, rest schematic | met |
-| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, wake-up clocks 64 to 382 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
-| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, wake-up clocks 64 to 382 | at most 0 | 0 |  | ss_cold | integ1 extracted, rest schematic | met |
-| 2 (Cs2/Cr2) (Cs1/Ci1) over 20 mismatch samples, so the first-stage error cancels within 1% | at least 0.99, at most 1.01 | 0.99565 |  | tt sample 1 | model on block parameters (integ1 extracted, rest schematic) | met in the samples finished |
-| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, agreement run at -0.382 FS, clocks 64 to 255 | at most 0 | 0 |  | tt, ss_cold | model against transistors (integ1 extracted, rest schematic) | met in the agreement runs of this step |
-| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, agreement run at -0.382 FS, clocks 64 to 255 | at most 0 | 0 |  | tt, ss_cold | model against transistors (integ1 extracted, rest schematic) | met in the agreement runs of this step |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, wake-up clocks 64 to 382 | at most 0 | 0 |  | every corner | integ1 extracted, rest schematic | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, wake-up clocks 64 to 382 | at most 0 | 0 |  | every corner | integ1 extracted, rest schematic | met |
+| 2 (Cs2/Cr2) (Cs1/Ci1) over 20 mismatch samples, so the first-stage error cancels within 1% | at least 0.99, at most 1.01 | 0.99418 |  | tt sample 15 | model on block parameters (integ1 extracted, rest schematic) | met |
+| Decisions read just after pc falls against the sign of an integrator output 5 mV or more from zero, agreement run at -0.382 FS, clocks 64 to 255 | at most 0 | 0 |  | every corner | model against transistors (integ1 extracted, rest schematic) | met |
+| Decisions that differ at the fall of clk, the fall of p1e or the end of the next p2, agreement run at -0.382 FS, clocks 64 to 255 | at most 0 | 0 |  | every corner | model against transistors (integ1 extracted, rest schematic) | met |
 
 ### Drawn first integrator
 
-`signoff run signoff/integ1.toml` in the clean-clone .ci/run of commit 745886f ends in
+`signoff run signoff/integ1.toml` in the clean-clone .ci/run of commit bec2ba2 ends in
 SIGNOFF PASS. It simulates integ1_step on the extracted layout (capacitance only) with the
 blocks that stay schematic around it.
 
@@ -176,13 +178,13 @@ table gives none, doc/cpu.rst gives the time of the runs that the target makes.
 |---|---|---|---|
 | all | the combiner's Icarus image, build/venv, build/gds/integ1.gds | 9.5 s in a fresh clone, with the pip download | the last build step, or "Nothing to be done for 'all'" |
 | typical | modulator_dc at tt through signoff sim, then its decode | 1,227 s (20.5 min) at VIN=0.25 | the decode's verdict, PASS or FAIL |
-| test | pytest, then signoff run on every configuration in signoff/ | not measured | the verdict line of the last configuration, SIGNOFF PASS, OPEN or FAIL |
+| test | pytest, then signoff run on every configuration in signoff/ | 24,143 s (402 min) for the whole .ci/run, 63 min on 8 cores | the verdict line of the last configuration, SIGNOFF PASS, OPEN or FAIL |
 | pytest | the Python tests | 22.4 s | pytest's count of passed tests |
-| signoff | signoff run on every configuration in signoff/ | not measured | as test |
-| model-sndr | the model bench at tt, then SNDR against level and the histogram scaling | not measured | the x2 histogram of the circuit's coefficients |
-| plots | the datasheet's PNGs in doc/plots/ from build/model_sndr and three run folders | not measured | "wrote doc/plots/wakeup.png", or "... unchanged" |
-| logic | the combiner's self-checking bench, its reset test and its OpenROAD flow | not measured | hold_slack_ns = ... |
-| layout | draws integ1, runs signoff run signoff/integ1.toml, renders doc/integ1_layout.png | not measured | "wrote doc/integ1_layout.png", or "... unchanged" |
+| signoff | signoff run on every configuration in signoff/ | nearly all of test's | as test |
+| model-sndr | the model bench at tt, then SNDR against level and the histogram scaling | 305 s | the x2 histogram of the circuit's coefficients |
+| plots | the datasheet's PNGs in doc/plots/ from build/model_sndr and three run folders | 7 s, once matplotlib is installed | "wrote doc/plots/timing.png", or "... unchanged" |
+| logic | the combiner's self-checking bench, its reset test and its OpenROAD flow | 94 s | hold_slack_ns = ... |
+| layout | draws integ1, runs signoff run signoff/integ1.toml, renders doc/integ1_layout.png | 534 s, most of it in the four integ1_step runs | "wrote doc/integ1_layout.png", or "... unchanged" |
 | corners | short benches at the seven crossings, modulator_dc at ss_cold at 0 and -0.25 FS | not measured | signoff sim's "Not a sign-off" line with the run folder |
 | mismatch | fixed-seed mismatch sweeps of the offsets and coefficient ratios, 30 samples | not measured | as corners |
 
@@ -249,12 +251,17 @@ This is a first cut on transistors with its behavioural model. The first integra
 drawn and signed off on its extraction (doc/integ1_layout.rst), and every whole-circuit
 row of the table above is simulated with it; the other blocks are schematics with
 estimated wire loads. The model takes its parameters from block simulations at each
-corner and mismatch sample, and doc/datasheet.rst gives its SNDR, the noise estimate and
-the coefficient scaling. The corner crossings and the mismatch sweeps are recorded in
-doc/corners.rst and doc/mismatch.rst for the first release and were not rerun in this step, and
+corner and mismatch sample, and doc/datasheet.rst gives its SNDR as the mean of eight
+noise seeds with their spread, the noise budget term by term, the coefficient scaling,
+the wake-up timing, the reference and input currents, the overload behaviour and the
+supply current of each block. The corner crossings and the mismatch sweeps are recorded in
+doc/corners.rst and doc/mismatch.rst for the first release and were not rerun since, and
 the CPU cost of the sign-off is in doc/cpu.rst.
+
 Open in signoff/pending: bootstrap_stress, recorded out of reach on three attempts (best
 2.004 V at ff_hot against 1.98 V, a limit equal to the supply that no CMOS gate meets at a
 switching edge); bootstrap_boosted_pairs, 11 mV past vdd at ss_cold; the CPU budget of the
-sign-off (doc/cpu.rst); and the drawn second integrator with its row integ2_settle.
-A sinc decimator and a multi-bit last stage are later work.
+sign-off (doc/cpu.rst); and the drawn second integrator with its row integ2_settle. The
+drawn first integrator is not mirrored about its differential path, which costs about
+1 mV of input-referred offset (First integrator layout note); its compact redraw is the
+next step. A sinc decimator and a multi-bit last stage are later work.
