@@ -11,7 +11,7 @@ import numpy as np
 from .clock import read_codes
 from .settling import SETTLED_COUNT, VCM, cm_settle_time, cm_settling
 from .stages import decision_figures, stage_figures
-from .wave import WaveError, read_wave
+from .wave import WaveError, read_wave, wave_path
 
 DECODE_START = 64
 DECODE_LENGTH = 192
@@ -191,14 +191,6 @@ def parse(arguments):
     if getattr(options, "row", None) is not None and options.expect is None:
         parser.error("--row needs the input as --expect")
     return options
-
-
-def wave_path(file):
-    if file:
-        return file
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise WaveError("no --file given and SIGNOFF_DIR is not set")
-    return os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
 
 
 def common_modes(options):

@@ -1,12 +1,11 @@
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from .clock import BEFORE_EDGE, RESET_CLOCKS, clock_edges, sample, wake_time
 from .stages import decision_counts, stage_samples
-from .wave import WaveError, column, read_wave
+from .wave import WaveError, column, read_wave, wave_path
 
 BLOCKS = ("bias", "clock", "integ1", "quantizer1", "integ2", "quantizer2")
 REFERENCES = ("refp", "refn", "cm")
@@ -173,13 +172,7 @@ def main(arguments=None):
                         help="clocks in the averaging window")
     options = parser.parse_args(arguments)
     try:
-        if options.file:
-            path = options.file
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-        else:
-            raise WaveError("no --file given and SIGNOFF_DIR is not set")
-        results = figures(read_wave(path), options.first, options.count)
+        results = figures(read_wave(wave_path(options.file)), options.first, options.count)
     except WaveError as error:
         print(f"shelter.loads: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -8,7 +7,7 @@ from .clock import BEFORE_EDGE, RESET_CLOCKS, clock_edges, read_codes, sample
 from .decode import decode
 from .loads import average, clock_count, clock_window, input_figures
 from .stages import decision_counts, stage_samples
-from .wave import WaveError, read_wave
+from .wave import WaveError, read_wave, wave_path
 
 OVERLOAD_START = 40  # first clock that samples the overload
 OVERLOAD_END = 72    # first clock back in range
@@ -110,13 +109,7 @@ def main(arguments=None):
                         help="first clock back in range")
     options = parser.parse_args(arguments)
     try:
-        if options.file:
-            path = options.file
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-        else:
-            raise WaveError("no --file given and SIGNOFF_DIR is not set")
-        results = figures(read_wave(path), options.start, options.end)
+        results = figures(read_wave(wave_path(options.file)), options.start, options.end)
     except WaveError as error:
         print(f"shelter.overload: {error}", file=sys.stderr)
         return 1

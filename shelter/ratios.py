@@ -1,12 +1,11 @@
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from .clock import BEFORE_EDGE, crossings, sample
 from .stages import fit_stage1, fit_stage2
-from .wave import WaveError, column, read_wave
+from .wave import WaveError, column, read_wave, wave_path
 
 STEPS = 16  # clocks from reset release in benches/charge_ratio.sp
 
@@ -69,13 +68,7 @@ def main(arguments=None):
     parser.add_argument("--file", help="wave file (default $SIGNOFF_DIR/wave.txt)")
     options = parser.parse_args(arguments)
     try:
-        if options.file:
-            path = options.file
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
-        else:
-            raise WaveError("no --file given and SIGNOFF_DIR is not set")
-        figures = ratios(*sequence_samples(read_wave(path)))
+        figures = ratios(*sequence_samples(read_wave(wave_path(options.file))))
     except WaveError as error:
         print(f"shelter.ratios: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,15 @@ import numpy as np
 
 class WaveError(ValueError):
     """A waveform file that is missing, garbled or lacks a column."""
+
+
+def wave_path(file):
+    """The wave file named on the command line, or the one in signoff's run folder."""
+    if file:
+        return file
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise WaveError("no --file given and SIGNOFF_DIR is not set")
+    return os.path.join(os.environ["SIGNOFF_DIR"], "wave.txt")
 
 
 def _key(name):
